@@ -1,0 +1,44 @@
+wakeup: enable to every bias current within 2 % and the baseband common mode within 10 mV
+
+.include benches/harness.spice
+
+* RUNS
+* wake = 0: reference run from the enabled operating point, LO running, for the final values.
+* wake = 1: power-down with both outputs pulled to vdd (a start-up kick), en rising at 0.1 us.
+.param wake = 0
+ven en_drive 0 PWL(0 {vdd * (1 - wake)} 0.1u {vdd * (1 - wake)} 0.1001u {vdd})
+vrf_emf emf 0 DC 0
+
+* The kick is part of the bench: a switch from each output to vdd, released as en rises.
+vkick kick 0 PWL(0 {vdd * wake} 0.1u {vdd * wake} 0.1001u 0)
+skick_p vdd_bb bb_p kick 0 kick_switch
+skick_n vdd_bb bb_n kick 0 kick_switch
+.model kick_switch sw vt=0.9 vh=0 ron=100 roff=1e12
+
+.control
+save v(bb_p) v(bb_n) v(xfe.vcm)
++ @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
++ @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
+
+tran 10p 1.5u 0 20p
+wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm)
++ @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
++ @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
+
+alterparam wake = 1
+reset
+tran 10p 3u 0 20p
+wrdata wakeup.dat v(bb_p) v(bb_n) v(xfe.vcm)
++ @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
++ @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
++ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end

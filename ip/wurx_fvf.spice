@@ -1,0 +1,57 @@
+* Flipped voltage follower with series mute, R1 and DC block
+
+.subckt wurx_fvf in out loop_a loop_b ib mute en settle vdd vss
+
+* CONTROL BUFFERS
+XMen_bn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen_bp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XMst_n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMst_p settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mute gate high only when enabled and not muted
+XMmu_pa mu_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmu_pb mute_g mute mu_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmu_na mute_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMmu_nb mute_g mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CURRENT SOURCES
+* diode at 25 uA, ratio 20 to the follower
+XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpd_off ib en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.5 mA into the follower drain
+XMps loop_a ib vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 25 uA into the replica
+XMpr rep ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* FOLLOWER
+* 10 fingers of 4 um at 0.5 mA, L = 0.35 um for gm ro near 40, which sets the follower gain
+* body tied to the source in its own p-well over deep n-well, which removes about 1.2 dB of body-effect loss
+XM1 loop_a gate fo fo sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* shunt device, Vgs near 0.8 V leaves the follower out of triode
+XM2 fo loop_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMx_off loop_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 100 fF on the drain node sets the loop crossover near 2.4 GHz, PM above 55 degrees when muted
+XCcomp loop_a vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+
+* GATE BIAS REPLICA
+* one 2 um finger at 25 uA, same density and well as the follower
+XM1r rep rep rep_s rep_s sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 kohm puts the replica output, and so the follower output, near 0.4 V
+XRrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=32.85
+XMrep_off rep en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* INPUT COUPLING
+XRgb rep gate vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XMgb_short rep settle_b gate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCin in gate sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* MUTE AND OUTPUT
+XMmute fo mute_g r1_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
+* R1 near 380 ohm, with switch and mixer Ron near 450 ohm
+XR1 r1_a r1_b vss sky130_fd_pr__res_high_po w=2.85 l=2.08
+XCdc r1_b out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.ends

@@ -1,0 +1,91 @@
+* CG/CS noise-cancelling balun LNA with trimmed CS load
+
+.subckt wurx_lna rf_in out_cg out_cs vg_cg ib_cs trim0 trim1 trim2 trim3 en settle vdd vss
+
+* CONTROL BUFFERS
+XMen_bn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen_bp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMst_bn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMst_bp settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMst_n settle_buf settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMst_p settle_buf settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CG STAGE
+* 15 fingers of 5.33 um, matched by the one-finger replica in the bias block
+* L = 0.25 um keeps ro near 3 kohm against Rcg, gm + gmb near 17 mS at 1.5 mA
+XMcg out_cg vg_cg rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=15 ad=12.37 as=12.37 pd=89.97 ps=89.97
+* sink near 330 ohm, 1.5 mA at rf_in near 0.5 V
+XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
+* Rcg near 410 ohm, out_cg near 1.18 V
+XRcg vdd out_cg vss sky130_fd_pr__res_high_po w=5.73 l=5.95
+* CG gate decoupling, about 4 pF
+XCcg vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* CS GATE BIAS
+* one 5 um finger at 50 uA against 74 in the CS device, 4 mA once the CS drain sits higher
+XMdio ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdio_off ib_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 kohm keeps the diode off the RF gate
+XRgb ib_cs g_cs vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+XMgb_short ib_cs settle_buf g_cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 5 pF against about 0.4 pF of CS gate
+XCc g_cs rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* CS STAGE
+* 74 fingers of 5 um, gm near 57 mS at 4 mA
+XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55.1 pd=391.46 ps=399.92
+* cascode on en_buf cuts the Miller capacitance and stacks the CS off in power-down
+* 24 fingers keep the cascode node pole high, CS phase lag near 6 degrees
+XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+XMcas_n cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas_p cas_g en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCcas cas_g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* CS LOAD AND TRIM
+* fixed part 185 ohm, code 8 near 138 ohm
+XRcs vdd out_cs vss sky130_fd_pr__res_high_po w=5.73 l=1.98
+
+XMt0_i trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt0_ip trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0_na sw0 en_buf t0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt0_nb t0_mid trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt0_pa sw0 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt0_pb sw0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LSB leg 3.71 kohm, switch near 5 %
+XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRleg0 leg0 out_cs vss sky130_fd_pr__res_high_po w=1.41 l=14.16
+
+XMt1_i trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt1_ip trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1_na sw1 en_buf t1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt1_nb t1_mid trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt1_pa sw1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1_pb sw1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 1.86 kohm
+XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRleg1 leg1 out_cs vss sky130_fd_pr__res_high_po w=1.41 l=6.47
+
+XMt2_i trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2_ip trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2_na sw2 en_buf t2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt2_nb t2_mid trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt2_pa sw2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2_pb sw2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 928 ohm
+XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XRleg2 leg2 out_cs vss sky130_fd_pr__res_high_po w=2.85 l=6.51
+
+XMt3_i trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt3_ip trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3_na sw3 en_buf t3_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt3_nb t3_mid trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt3_pa sw3 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MSB leg 464 ohm
+XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
+XRleg3 leg3 out_cs vss sky130_fd_pr__res_high_po w=5.73 l=6.53
+
+.ends

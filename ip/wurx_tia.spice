@@ -1,0 +1,64 @@
+.subckt wurx_tia if_p if_n out_p out_n fb_p fb_n ib vcm en settle vdd vss
+
+* ENABLE BUFFER
+XMEA enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEB enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEC enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMED enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIAS
+XMBD ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ diode for the 50 uA sunk by the bias block
+XMBS ib enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=192 ad=278.4 as=278.4 pd=2031.36 ps=2031.36  $ 1.2 mA, 0.6 mA a side
+
+* INPUT PAIR
+* The pair crosses over (if_p drives the out_n side), so the OTA inverts from if_p to out_p.
+XM1 d1n if_p tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84  $ gm near 6.4 mS for the noise budget
+XM2 d1p if_n tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84  $ gm near 6.4 mS for the noise budget
+
+* FIRST-STAGE LOADS AND PULL-UPS
+* The loads follow the common-mode amplifier and shut off when the outputs sit high, so the
+* fixed pull-ups lift d1p and d1n even with the input pair cut off.
+XML1 d1p ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=114.56 ps=114.56  $ 16 x the diode, 0.6 mA for pair and pull-up
+XML2 d1n ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=114.56 ps=114.56  $ 16 x the diode, 0.6 mA for pair and pull-up
+XMU1 d1p ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 25 uA, frees a latched output
+XMU2 d1n ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 25 uA, frees a latched output
+XMZ1 d1p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ2 d1n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT STAGE
+XM3 out_p d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96  $ gm near 5 mS, output pole
+XM4 out_n d1n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96  $ gm near 5 mS, output pole
+XM5 out_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84  $ 0.3 mA
+XM6 out_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84  $ 0.3 mA
+
+* MILLER COMPENSATION
+XCC1 out_p cz_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XRZ1 cz_p d1p vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+XCC2 out_n cz_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XRZ2 cz_n d1n vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+
+* COMMON-MODE FEEDBACK
+XRS1 fb_p cms vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm sense
+XRS2 fb_n cms vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm sense
+XCS1 fb_p cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ cancels the pole of the sense node
+XCS2 fb_n cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMCT ctail ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96  $ 75 uA
+XMC1 ncm cms ctail ctail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ low gm/Id keeps the loop slow
+XMC2 ndm vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ low gm/Id keeps the loop slow
+XMD1 ncm ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16  $ one finger of a load
+XMD2 ndm ndm vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMZ3 ncm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ4 ndm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FEEDBACK AND INPUT FILTER
+XR2A fb_p if_p vss sky130_fd_pr__res_high_po w=1.41 l=3.6  $ R2 near 1.1 kohm, makes up the loss at the LO edges
+XR2B fb_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=3.6  $ R2 near 1.1 kohm, makes up the loss at the LO edges
+XC2A fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XC2B fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ C2 14.5 pF with XC2A, pole near 10 MHz
+XC2C fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XC2D fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XC1A if_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ C1 1.8 pF, low input impedance at the LO harmonics
+XC1B if_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends

@@ -1,0 +1,79 @@
+"""Wake-up time of the front end.
+
+Usage: python3 -m wurx.wakeup REFERENCE WAKE EDGE NAME [NAME ...]
+
+REFERENCE and WAKE are ngspice wrdata files of the same vectors, named in
+order by NAME; bb_p, bb_n and vcm are voltages and every other name is a
+bias current. REFERENCE starts at the enabled operating point with the LO
+running and gives the final values (mean of its last 0.5 us, refused if it
+drifts by more than 0.5 %). WAKE starts in power-down with en rising at EDGE
+seconds. Currents are averaged over four LO periods before they are judged,
+so the LO ripple does not count as an error.
+"""
+
+import sys
+
+import numpy as np
+
+from wurx.settle import final_value, moving_average, settling_time
+from wurx.spicedata import DataError, read_wrdata
+
+LO_PERIOD = 1 / 915e6
+RIPPLE_WINDOW = 4 * LO_PERIOD
+FINAL_WINDOW = 0.5e-6
+MAX_DRIFT = 0.005
+CURRENT_TOLERANCE = 0.02
+CM_TOLERANCE = 10e-3
+CHECK_AFTER = 2e-6
+
+
+def finals(time, columns):
+    return {name: final_value(time, moving_average(time, value, RIPPLE_WINDOW), FINAL_WINDOW, MAX_DRIFT)
+            for name, value in columns.items()}
+
+
+def load(path, names):
+    time, vectors = read_wrdata(path, len(names))
+    columns = dict(zip(names, vectors))
+    missing = {"bb_p", "bb_n", "vcm"} - set(columns)
+    if missing:
+        raise DataError(f"missing vectors: {', '.join(sorted(missing))}")
+    columns["bb_cm"] = 0.5 * (columns.pop("bb_p") + columns.pop("bb_n"))
+    return time, columns
+
+
+def main(arguments):
+    if len(arguments) < 4:
+        raise SystemExit(__doc__)
+    reference_path, wake_path, edge, names = arguments[0], arguments[1], float(arguments[2]), arguments[3:]
+    reference_time, reference = load(reference_path, names)
+    time, wake = load(wake_path, names)
+    final = finals(reference_time, reference)
+    currents = [name for name in wake if name not in ("bb_cm", "vcm")]
+    if not currents:
+        raise DataError("no bias current to watch")
+
+    worst, worst_name = 0.0, None
+    for name in currents + ["bb_cm"]:
+        smooth = moving_average(time, wake[name], RIPPLE_WINDOW)
+        tolerance = CM_TOLERANCE if name == "bb_cm" else CURRENT_TOLERANCE * abs(final[name])
+        seconds = settling_time(time, smooth, final[name], tolerance, edge)
+        at_check = np.interp(edge + CHECK_AFTER, time, smooth)
+        if name == "bb_cm":
+            print(f"cm_err_2us_mv = {1e3 * abs(at_check - final[name]):.3f}")
+        else:
+            print(f"err_2us_{name}_pct = {100 * abs(at_check - final[name]) / abs(final[name]):.3f}")
+        if seconds is None:
+            worst, worst_name = time[-1] - edge, name
+            print(f"note: {name} is not settled at the end of the run")
+            break
+        if seconds > worst:
+            worst, worst_name = seconds, name
+    print(f"note: last to settle is {worst_name}")
+    print(f"t_wake_us = {1e6 * worst:.4f}")
+    print(f"cm_final_v = {final['bb_cm']:.4f}")
+    print(f"cm_offset_mv = {1e3 * abs(final['bb_cm'] - final['vcm']):.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
