@@ -1,68 +1,59 @@
-* Flipped voltage follower loop gain, active and muted
+* Flipped voltage follower loop gain, active and muted, in the whole macro
 
-* SUPPLIES AND CONTROLS
+.include benches/fixture.spice
+
+* SUPPLIES AND REFERENCE
 vrf vdd_rf 0 {vdd}
 vbb vdd_bb 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
-vst settle 0 0
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 {vdd}
-vtcg test_cg 0 0
-vtcs test_cs 0 0
+vlo vdd_lo 0 {vdd}
+vref vdd_ref 0 {vdd}
+xref iref vdd_ref wurx_reference
 
-* BIAS LINES
-* Bench stand-ins for the bias block: a one-finger CG replica with 15 sink resistors sets vg_cg.
-ivg vdd_bb vg_cg 100u
-xrep vg_cg vg_cg rep_s 0 sky130_fd_pr__nfet_01v8 w=5.3333 l=0.25 nf=1 ad=1.547 as=1.547 pd=11.25 ps=11.25
-xrr1 rep_s rr1 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr2 rr1 rr2 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr3 rr2 rr3 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr4 rr3 rr4 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr5 rr4 rr5 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr6 rr5 rr6 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr7 rr6 rr7 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr8 rr7 rr8 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr9 rr8 rr9 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr10 rr9 rr10 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr11 rr10 rr11 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr12 rr11 rr12 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr13 rr12 rr13 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr14 rr13 rr14 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr15 rr14 0 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-ics vdd_bb ib_cs 50u
-ifp ib_fvf_p 0 25u
-ifn ib_fvf_n 0 25u
+* CONTROL PINS THROUGH 1 KOHM
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vtrim3 trim3_drive 0 {vdd}
+vtrim2 trim2_drive 0 0
+vtrim1 trim1_drive 0 0
+vtrim0 trim0_drive 0 0
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+vtest_cg test_cg_drive 0 0
+vtest_cs test_cs_drive 0 0
+rtest_cg test_cg_drive test_cg 1k
+rtest_cs test_cs_drive test_cs 1k
 
-* SOURCE, BOND WIRE AND PAD
-vsrc emf 0 dc 0
-rsrc emf src 50
-csrc src port 100p
-lbond port bond 1n
-rbond bond rf_in 0.58
-cpad rf_in 0 200f
+* SIGNALS
+vrf_emf emf 0 dc 0
+xsource emf port rf_in 0 wurx_rf_source
+xlo lo_p lo_n 0 wurx_lo_source
+xload bb_p bb_n wurx_bb_load
 
-* DEVICE UNDER TEST
-* The follower on out_cg sees the higher LNA output impedance, so its loop is the one broken.
+* MACRO WITH ONE FOLLOWER LOOP OPEN
+* Same wiring as the top level. The follower on out_cg has the smaller margin, so its loop
+* is broken between the drain of its follower device (loop_x) and its shunt gate (loop_y).
+xbias iref en vg_cg ib_cs ib_fvf_p ib_fvf_n ib_tia vcm settle vdd_bb 0 wurx_bias
 xlna rf_in out_cg out_cs vg_cg ib_cs trim0 trim1 trim2 trim3 en settle vdd_rf 0 wurx_lna
 xfvf_cg out_cg i_p loop_x loop_y ib_fvf_p test_cs en settle vdd_bb 0 wurx_fvf
 xfvf_cs out_cs i_n fvf_cs_loop fvf_cs_loop ib_fvf_n test_cg en settle vdd_bb 0 wurx_fvf
+xlobuf lo_p lo_n en lo_sw_p lo_sw_n vdd_lo 0 wurx_lobuf
+xmixer i_p i_n lo_sw_p lo_sw_n if_p if_n 0 wurx_mixer
+xtia if_p if_n bb_p bb_n bb_p bb_n ib_tia vcm en settle vdd_bb 0 wurx_tia
 
 * LOOP BREAK
 vbreak loop_y loop_x dc 0 ac 1
 iinj 0 loop_x dc 0 ac 0
 
-* MIXER AND TIA STAND-IN
-vcm vcm 0 0.5
-rmix_p i_p vcm 40
-cmix_p i_p 0 2p
-rmix_n i_n vcm 40
-cmix_n i_n 0 2p
-
 .control
 op
+let vdd_level = v(vdd_bb)
+set vdd_level = "$&vdd_level"
+let v_fo = v(xfvf_cg.fo)
+let v_loop = v(loop_x)
+echo "v_fo_v = $&v_fo"
+echo "v_loop_v = $&v_loop"
 
 * ACTIVE
 alter @vbreak[acmag] = 1
@@ -75,23 +66,9 @@ ac dec 40 1meg 100g
 let vx = ac1.vx
 let i2 = -i(vbreak)
 wrdata loop.dat vx i2
-let tv = -vx/(1+vx)
-let ti = (1-i2)/i2
-let t = (tv*ti-1)/(tv+ti+2)
-let t_db = db(t)
-let t_ph = 180/pi*cph(t)
-meas ac fc_deck_hz when t_db=0 fall=1
-meas ac ph_fc find t_ph at=fc_deck_hz
-meas ac t0_deck_db find t_db at=1meg
-let pm = 180 + ph_fc - 360*floor((ph_fc + 180)/360)
-let fc_mhz = fc_deck_hz/1e6
-echo "pm_deck_deg = $&pm"
-echo "fc_deck_mhz = $&fc_mhz"
 
 * MUTED
-let vdd_level = v(op1.vdd_bb)
-alter vtcs dc = $&vdd_level
-op
+alter vtest_cs dc = $vdd_level
 alter @vbreak[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 1meg 100g
@@ -102,17 +79,5 @@ ac dec 40 1meg 100g
 let vx = ac3.vx
 let i2 = -i(vbreak)
 wrdata loop_mute.dat vx i2
-let tv = -vx/(1+vx)
-let ti = (1-i2)/i2
-let t = (tv*ti-1)/(tv+ti+2)
-let t_db = db(t)
-let t_ph = 180/pi*cph(t)
-meas ac fc_mute_deck_hz when t_db=0 fall=1
-meas ac ph_mute_fc find t_ph at=fc_mute_deck_hz
-meas ac t0_mute_deck_db find t_db at=1meg
-let pm_mute = 180 + ph_mute_fc - 360*floor((ph_mute_fc + 180)/360)
-let fc_mute_mhz = fc_mute_deck_hz/1e6
-echo "pm_mute_deck_deg = $&pm_mute"
-echo "fc_mute_deck_mhz = $&fc_mute_mhz"
 .endc
 .end

@@ -1,78 +1,39 @@
 * LNA gain per path at 917 MHz, mute shift and CS gain per trim code
 
-* SUPPLIES AND CONTROLS
-vrf vdd_rf 0 {vdd}
-vbb vdd_bb 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
-vst settle 0 0
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 {vdd}
-vtcg test_cg 0 0
-vtcs test_cs 0 0
+.include benches/harness.spice
 
-* BIAS LINES
-* Bench stand-ins for the bias block: a one-finger CG replica with 15 sink resistors sets vg_cg.
-ivg vdd_bb vg_cg 100u
-xrep vg_cg vg_cg rep_s 0 sky130_fd_pr__nfet_01v8 w=5.3333 l=0.25 nf=1 ad=1.547 as=1.547 pd=11.25 ps=11.25
-xrr1 rep_s rr1 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr2 rr1 rr2 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr3 rr2 rr3 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr4 rr3 rr4 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr5 rr4 rr5 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr6 rr5 rr6 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr7 rr6 rr7 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr8 rr7 rr8 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr9 rr8 rr9 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr10 rr9 rr10 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr11 rr10 rr11 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr12 rr11 rr12 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr13 rr12 rr13 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr14 rr13 rr14 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-xrr15 rr14 0 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-ics vdd_bb ib_cs 50u
-ifp ib_fvf_p 0 25u
-ifn ib_fvf_n 0 25u
-
-* SOURCE, BOND WIRE AND PAD
-vsrc emf 0 dc 0 ac 2
-rsrc emf src 50
-csrc src port 100p
-lbond port bond 1n
-rbond bond rf_in 0.58
-cpad rf_in 0 200f
-
-* DEVICE UNDER TEST
-xlna rf_in out_cg out_cs vg_cg ib_cs trim0 trim1 trim2 trim3 en settle vdd_rf 0 wurx_lna
-xfvf_cg out_cg i_p fvf_cg_loop fvf_cg_loop ib_fvf_p test_cs en settle vdd_bb 0 wurx_fvf
-xfvf_cs out_cs i_n fvf_cs_loop fvf_cs_loop ib_fvf_n test_cg en settle vdd_bb 0 wurx_fvf
-
-* MIXER AND TIA STAND-IN
-vcm vcm 0 0.5
-rmix_p i_p vcm 40
-cmix_p i_p 0 2p
-rmix_n i_n vcm 40
-cmix_n i_n 0 2p
+ven en_drive 0 {vdd}
+vrf_emf emf 0 dc 0 ac 2
 
 .control
+* OPERATING POINT
 op
 let vdd_level = v(vdd_rf)
 set vdd_level = "$&vdd_level"
 let i_lna_ma = -1000*@vrf[i]
-let i_fvf_ma = -1000*@vbb[i]
+let i_cg_ma = 1000*@m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id]
+let i_cs_ma = 1000*@m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
+let i_fvf_ma = 1000*(@m.xfe.xfvf_cg.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xfe.xfvf_cs.xm1.msky130_fd_pr__nfet_01v8[id])
+let v_rf_in = v(rf_in)
+let v_out_cg = v(xfe.out_cg)
+let v_out_cs = v(xfe.out_cs)
 echo "i_lna_ma = $&i_lna_ma"
+echo "i_cg_ma = $&i_cg_ma"
+echo "i_cs_ma = $&i_cs_ma"
 echo "i_fvf_ma = $&i_fvf_ma"
+echo "v_rf_in_v = $&v_rf_in"
+echo "v_out_cg_v = $&v_out_cg"
+echo "v_out_cs_v = $&v_out_cs"
 
 * BOTH FOLLOWERS ACTIVE
+* Gains are from the available source voltage, half the 2 V EMF.
 ac lin 1 917meg 917meg
-let g_cg_db = db(v(out_cg))
-let g_cs_db = db(v(out_cs))
-let g_lna_db = db(v(out_cg) - v(out_cs))
-let g_fvf_db = db(v(xfvf_cg.fo)/v(out_cg))
+let g_cg_db = db(v(xfe.out_cg))
+let g_cs_db = db(v(xfe.out_cs))
+let g_lna_db = db(v(xfe.out_cg) - v(xfe.out_cs))
+let g_fvf_db = db(v(xfe.xfvf_cg.fo)/v(xfe.out_cg))
 let imbalance_db = abs(g_cs_db - g_cg_db)
-let phase_error_deg = 180 - abs(180/pi*ph(v(out_cs)/v(out_cg)))
+let phase_error_deg = 180 - abs(180/pi*ph(v(xfe.out_cs)/v(xfe.out_cg)))
 echo "g_cg_db = $&g_cg_db"
 echo "g_cs_db = $&g_cs_db"
 echo "g_lna_db = $&g_lna_db"
@@ -81,22 +42,26 @@ echo "imbalance_db = $&imbalance_db"
 echo "phase_error_deg = $&phase_error_deg"
 
 * CG PATH ONLY
-alter vtcg dc = $vdd_level
+alter vtest_cg dc = $vdd_level
 ac lin 1 917meg 917meg
-let shift_cg = abs(db(v(out_cg)) - ac1.g_cg_db)
-let shift_cs = abs(db(v(out_cs)) - ac1.g_cs_db)
+let shift_cg = abs(db(v(xfe.out_cg)) - ac1.g_cg_db)
+let shift_cs = abs(db(v(xfe.out_cs)) - ac1.g_cs_db)
 let shift_a = (shift_cg + shift_cs + abs(shift_cg - shift_cs))/2
-alter vtcg dc = 0
+alter vtest_cg dc = 0
 
 * CS PATH ONLY
-alter vtcs dc = $vdd_level
+alter vtest_cs dc = $vdd_level
 ac lin 1 917meg 917meg
-let shift_cg = abs(db(v(out_cg)) - ac1.g_cg_db)
-let shift_cs = abs(db(v(out_cs)) - ac1.g_cs_db)
+let shift_cg = abs(db(v(xfe.out_cg)) - ac1.g_cg_db)
+let shift_cs = abs(db(v(xfe.out_cs)) - ac1.g_cs_db)
 let shift_b = (shift_cg + shift_cs + abs(shift_cg - shift_cs))/2
-alter vtcs dc = 0
+alter vtest_cs dc = 0
 let mute_shift_db = (ac2.shift_a + shift_b + abs(ac2.shift_a - shift_b))/2
+let mute_shift_cg_db = ac2.shift_a
+let mute_shift_cs_db = shift_b
 echo "mute_shift_db = $&mute_shift_db"
+echo "mute_shift_cg_db = $&mute_shift_cg_db"
+echo "mute_shift_cs_db = $&mute_shift_cs_db"
 
 * CS GAIN PER CODE
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -105,13 +70,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b1 = $vdd_level*(floor(c/2) - 2*floor(c/4))
   let b2 = $vdd_level*(floor(c/4) - 2*floor(c/8))
   let b3 = $vdd_level*floor(c/8)
-  alter vt0 dc = $&b0
-  alter vt1 dc = $&b1
-  alter vt2 dc = $&b2
-  alter vt3 dc = $&b3
+  alter vtrim0 dc = $&b0
+  alter vtrim1 dc = $&b1
+  alter vtrim2 dc = $&b2
+  alter vtrim3 dc = $&b3
   ac lin 1 917meg 917meg
-  let g = db(v(out_cs))
-  let p = 180 - abs(180/pi*ph(v(out_cs)/v(out_cg)))
+  let g = db(v(xfe.out_cs))
+  let p = 180 - abs(180/pi*ph(v(xfe.out_cs)/v(xfe.out_cg)))
   echo "g_cs_code$code = $&g"
   echo "phase_error_code$code = $&p"
 end

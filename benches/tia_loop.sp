@@ -1,23 +1,30 @@
 TIA loop gain, differential and common mode, broken at fb
 
-* BIAS AND SUPPLY
+.include benches/fixture.spice
+
+* SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-vcm vcm 0 0.5
-ven en 0 {vdd}
-vsettle settle 0 0
-vlop lo_p 0 {vdd}
-vlon lo_n 0 0
-iib_a ib_a 0 50u
-iib_c ib_c 0 50u
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* LO HELD IN ONE PHASE
+* The buffers drive the switch gates, so lo_sw_p sits at their real high level.
+vlop lo_p_emf 0 {vdd}
+vlon lo_n_emf 0 0
+rlop lo_p_emf lo_p 50
+rlon lo_n_emf lo_n 50
+xlobuf lo_p lo_n en lo_sw_p lo_sw_n vdd 0 wurx_lobuf
 
 * SPECIFIED LOAD
-* Follower side of R1 and Cdc at AC ground, LO held in one phase
+* Each TIA has its own bias block and bench reference. The follower side of R1 and Cdc is at AC ground.
+xref_a iref_a vdd wurx_reference
+xbias_a iref_a en vg_cg_a ib_cs_a ib_fvf_p_a ib_fvf_n_a ib_a vcm_a settle_a vdd 0 wurx_bias
 r1p_a fp_a 0 420
 r1n_a fn_a 0 420
 cdcp_a fp_a i_p_a 10p
 cdcn_a fn_a i_n_a 10p
-xmixer_a i_p_a i_n_a lo_p lo_n if_p_a if_n_a 0 wurx_mixer
-xtia_a if_p_a if_n_a outp_a outn_a fbp_a fbn_a ib_a vcm en settle vdd 0 wurx_tia
+xmixer_a i_p_a i_n_a lo_sw_p lo_sw_n if_p_a if_n_a 0 wurx_mixer
+xtia_a if_p_a if_n_a outp_a outn_a fbp_a fbn_a ib_a vcm_a en settle_a vdd 0 wurx_tia
 vbp_a fbp_a outp_a dc 0 ac 1
 vbn_a fbn_a outn_a dc 0 ac 1 180
 ibp_a 0 outp_a dc 0 ac 0
@@ -26,12 +33,14 @@ rl_a outp_a outn_a 100k
 cl_a outp_a outn_a 1p
 
 * SPECIFIED LOAD WITH 1 PF TO GROUND
+xref_c iref_c vdd wurx_reference
+xbias_c iref_c en vg_cg_c ib_cs_c ib_fvf_p_c ib_fvf_n_c ib_c vcm_c settle_c vdd 0 wurx_bias
 r1p_c fp_c 0 420
 r1n_c fn_c 0 420
 cdcp_c fp_c i_p_c 10p
 cdcn_c fn_c i_n_c 10p
-xmixer_c i_p_c i_n_c lo_p lo_n if_p_c if_n_c 0 wurx_mixer
-xtia_c if_p_c if_n_c outp_c outn_c fbp_c fbn_c ib_c vcm en settle vdd 0 wurx_tia
+xmixer_c i_p_c i_n_c lo_sw_p lo_sw_n if_p_c if_n_c 0 wurx_mixer
+xtia_c if_p_c if_n_c outp_c outn_c fbp_c fbn_c ib_c vcm_c en settle_c vdd 0 wurx_tia
 vbp_c fbp_c outp_c dc 0 ac 1
 vbn_c fbn_c outn_c dc 0 ac 1 180
 ibp_c 0 outp_c dc 0 ac 0
@@ -45,8 +54,12 @@ cgn_c outn_c 0 1p
 op
 let vocm = (v(outp_a)+v(outn_a))/2
 let vicm = (v(if_p_a)+v(if_n_a))/2
+let vcm_bias = v(vcm_a)
 echo "vout_cm_v = $&vocm"
 echo "vin_cm_v = $&vicm"
+let tail_ua = 1e6 * @m.xtia_a.xmt.msky130_fd_pr__pfet_01v8[id]
+echo "vcm_v = $&vcm_bias"
+echo "i_tail_ua = $&tail_ua"
 
 * differential, voltage then current injection
 ac dec 40 1k 3g

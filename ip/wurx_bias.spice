@@ -41,8 +41,8 @@ XMNFN ib_fvf_n iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.7
 XMNTIA ib_tia iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * CG REPLICA
-* One finger of the LNA's CG device at 1/15 of its current
-XMREP vg_cg vg_cg rsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one finger of the LNA's CG device (5.33/0.25 um) at 1/15 of its current
+XMREP vg_cg vg_cg rsrc vss sky130_fd_pr__nfet_01v8 w=5.3333 l=0.25 nf=1 ad=1.547 as=1.547 pd=11.25 ps=11.25
 * 15 units of the LNA input sink geometry in series, 15 x 330 ohm
 XRREP1 rsrc r1 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
 XRREP2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=4.54

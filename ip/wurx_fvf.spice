@@ -54,4 +54,16 @@ XMmute fo mute_g r1_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.
 XR1 r1_a r1_b vss sky130_fd_pr__res_high_po w=2.85 l=2.08
 XCdc r1_b out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* DUMMY LOAD
+* While muted, a copy of the switch and a resistor into 2 pF to vss hold the follower's load
+* near the 417 - j116 ohm of the mixer path at 917 MHz. Without it the drain swing of XM1
+* falls, and the Miller and bootstrap currents of its gate move the LNA output by 0.1 dB.
+* The inverter also turns it on in power-down, where it carries no DC.
+XMdm_n dummy_g mute_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdm_p dummy_g mute_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdummy fo dummy_g dm_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
+* R1 lengthened by the switch and TIA input resistance of the mixer path
+XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=2.85 l=2.47
+XCdummy dm_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 .ends

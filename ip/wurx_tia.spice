@@ -1,14 +1,15 @@
 .subckt wurx_tia if_p if_n out_p out_n fb_p fb_n ib vcm en settle vdd vss
 
 * ENABLE BUFFER
+* The PMOS are 0.35 um long, because at L = 0.15 um an off pfet_01v8 leaks about 40 nA per um at ff_hot.
 XMEA enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEB enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEB enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEC enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMED enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMED enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS
 XMBD ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ diode for the 50 uA sunk by the bias block
-XMBS ib enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBS ib enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so it steals no bias current while off
 XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=192 ad=278.4 as=278.4 pd=2031.36 ps=2031.36  $ 1.2 mA, 0.6 mA a side
 
 * INPUT PAIR

@@ -107,3 +107,15 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "short.dat").write_text("1e3 0.1 0.2 1e3\n")
     with pytest.raises(DataError):
         main([str(tmp_path / "short.dat")])
+
+
+def test_command_keeps_the_worst_load_of_a_label_in_either_order(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 1401)
+    write(tmp_path / "fast.dat", frequency, *two_pole(frequency, 1000.0, 1e5, 1e9))
+    write(tmp_path / "slow.dat", frequency, *two_pole(frequency, 1000.0, 1e5, 1e8))
+    expected, _, _ = phase_margin(frequency, 1000.0 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e8)))
+    for order in (["fast", "slow"], ["slow", "fast"]):
+        main([f"{tmp_path / name}.dat:cm" for name in order])
+        out = capsys.readouterr().out
+        assert out.count("pm_cm_deg = ") == 1
+        assert float(out.split("pm_cm_deg = ")[1].split()[0]) == pytest.approx(expected, abs=0.01)

@@ -58,10 +58,17 @@ def phase_margin(frequency, gain):
 def main(arguments):
     if not arguments:
         raise SystemExit("usage: python3 -m wurx.loop FILE[:LABEL] ...")
+
+    # files that share a label are loads of one loop, and the worst margin stands for it
+    worst = {}
     for argument in arguments:
         path, _, label = argument.partition(":")
         frequency, (vx, i2) = read_wrdata(path, 2, complex_values=True)
-        margin, crossover, low_gain = phase_margin(frequency, loop_gain(vx, i2))
+        result = phase_margin(frequency, loop_gain(vx, i2))
+        if label not in worst or result[0] < worst[label][0]:
+            worst[label] = result
+
+    for label, (margin, crossover, low_gain) in worst.items():
         suffix = f"_{label}" if label else ""
         print(f"pm{suffix}_deg = {margin:.2f}")
         print(f"fc{suffix}_mhz = {crossover / 1e6:.4g}")
