@@ -57,11 +57,11 @@ let shift_cs = abs(db(v(xfe.out_cs)) - ac1.g_cs_db)
 let shift_b = (shift_cg + shift_cs + abs(shift_cg - shift_cs))/2
 alter vtest_cs dc = 0
 let mute_shift_db = (ac2.shift_a + shift_b + abs(ac2.shift_a - shift_b))/2
-let mute_shift_cg_db = ac2.shift_a
-let mute_shift_cs_db = shift_b
+let mute_shift_test_cg_db = ac2.shift_a
+let mute_shift_test_cs_db = shift_b
 echo "mute_shift_db = $&mute_shift_db"
-echo "mute_shift_cg_db = $&mute_shift_cg_db"
-echo "mute_shift_cs_db = $&mute_shift_cs_db"
+echo "mute_shift_test_cg_db = $&mute_shift_test_cg_db"
+echo "mute_shift_test_cs_db = $&mute_shift_test_cs_db"
 
 * CS GAIN PER CODE
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -121,7 +121,7 @@ def main():
 
     # BASEBAND AT THE IF
     _, baseband_vectors = read_noise_raw(folder / "nf_baseband.raw")
-    _, input_vectors = read_noise_raw(folder / "nf_mixer_input.raw")
+    _, input_vectors = read_noise_raw(folder / "nf_r1_input.raw")
     baseband = group_densities(device_densities(baseband_vectors), [("baseband", BASEBAND)], "upstream")["baseband"][0]
     baseband_gain = gain(baseband_vectors)[0] / gain(input_vectors)[0]
 

@@ -19,6 +19,6 @@ noise v(bb_p, bb_n) vrf_emf lin 1 %(if_frequency)s %(if_frequency)s 1
 write nf_baseband.raw
 
 noise v(xfe.xfvf_cg.r1_a, xfe.xfvf_cs.r1_a) vrf_emf lin 1 %(if_frequency)s %(if_frequency)s 1
-write nf_mixer_input.raw
+write nf_r1_input.raw
 .endc
 .end

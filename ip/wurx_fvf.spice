@@ -33,7 +33,7 @@ XM1 loop_a gate fo fo sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=10 ad=5.8 as=6.96 p
 * shunt device, Vgs near 0.8 V leaves the follower out of triode
 XM2 fo loop_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMx_off loop_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 100 fF on the drain node sets the loop crossover near 2.4 GHz, PM above 55 degrees when muted
+* 100 fF on the drain node sets the loop crossover near 2.4 GHz, PM near 65 degrees
 XCcomp loop_a vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 * GATE BIAS REPLICA
@@ -61,9 +61,11 @@ XCdc r1_b out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * The inverter also turns it on in power-down, where it carries no DC.
 XMdm_n dummy_g mute_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdm_p dummy_g mute_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same size as XMmute, so either mode leaves one open switch on fo
 XMdummy fo dummy_g dm_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
 * R1 lengthened by the switch and TIA input resistance of the mixer path
 XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=2.85 l=2.47
+* stands for Cdc in series with the capacitance of the i_p node
 XCdummy dm_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends
