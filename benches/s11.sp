@@ -13,5 +13,6 @@ ac lin 41 800meg 1000meg
 let s11_db = db(2*v(port)/v(emf) - 1)
 meas ac s11_max_db max s11_db
 meas ac s11_917_db find s11_db at=917meg
+wrdata s11.dat s11_db
 .endc
 .end

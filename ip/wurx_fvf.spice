@@ -12,29 +12,36 @@ XMst_n settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 XMst_p settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mute gate high only when enabled and not muted
-XMmu_pa mu_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMmu_pa is 0.35 um long because in power-down it alone blocks a path from vdd to vss, and at
+* 0.15 um it leaks about 35 nA at ff_hot.
+XMmu_pa mu_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMmu_pb mute_g mute mu_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMmu_na mute_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMmu_nb mute_g mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CURRENT SOURCES
-* diode at 25 uA, ratio 20 to the follower
+* diode at 25 uA, ratio 30 to the follower
 XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpd_off ib en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.5 mA into the follower drain
-XMps loop_a ib vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 0.75 mA into the follower drain
+XMps loop_a ibf vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 * 25 uA into the replica
-XMpr rep ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpr rep ibf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The mirror gates sit behind a 9 kohm, 0.2 pF low-pass (about 20 MHz with the gate load), which keeps
+* the noise of the diode and of the bias block's mirrors out of the follower current near fLO.
+XRf ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=8
+XCf ibf vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * FOLLOWER
-* 10 fingers of 4 um at 0.5 mA, L = 0.35 um for gm ro near 40, which sets the follower gain
+* 15 fingers of 4 um at 0.75 mA, L = 0.35 um for gm ro near 40, which sets the follower gain.
+* The current is set by noise: XM1 and XMps make most of the follower noise at fLO.
 * body tied to the source in its own p-well over deep n-well, which removes about 1.2 dB of body-effect loss
-XM1 loop_a gate fo fo sky130_fd_pr__nfet_01v8 w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XM1 loop_a gate fo fo sky130_fd_pr__nfet_01v8 w=60 l=0.35 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * shunt device, Vgs near 0.8 V leaves the follower out of triode
-XM2 fo loop_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM2 fo loop_b vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMx_off loop_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 100 fF on the drain node sets the loop crossover near 2.4 GHz, PM near 65 degrees
-XCcomp loop_a vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+* 150 fF on the drain node sets the loop crossover near 2.5 GHz, PM above 60 degrees
+XCcomp loop_a vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * GATE BIAS REPLICA
 * one 2 um finger at 25 uA, same density and well as the follower

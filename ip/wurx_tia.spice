@@ -14,18 +14,31 @@ XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=192 ad=278.4 as=278.4
 
 * INPUT PAIR
 * The pair crosses over (if_p drives the out_n side), so the OTA inverts from if_p to out_p.
-XM1 d1n if_p tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84  $ gm near 6.4 mS for the noise budget
-XM2 d1p if_n tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84  $ gm near 6.4 mS for the noise budget
+XM1 d1n if_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68  $ gm near 6.8 mS at ff_hot for the noise budget
+XM2 d1p if_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68  $ gm near 6.8 mS at ff_hot for the noise budget
 
 * FIRST-STAGE LOADS AND PULL-UPS
 * The loads follow the common-mode amplifier and shut off when the outputs sit high, so the
 * fixed pull-ups lift d1p and d1n even with the input pair cut off.
-XML1 d1p ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=114.56 ps=114.56  $ 16 x the diode, 0.6 mA for pair and pull-up
-XML2 d1n ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=114.56 ps=114.56  $ 16 x the diode, 0.6 mA for pair and pull-up
+XML1 d1p ncm sl1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56  $ 16 x the diode, 0.6 mA for pair and pull-up
+XML2 d1n ncm sl2 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56  $ 16 x the diode, 0.6 mA for pair and pull-up
 XMU1 d1p ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 25 uA, frees a latched output
 XMU2 d1n ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 25 uA, frees a latched output
 XMZ1 d1p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZ2 d1n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOAD DEGENERATION
+* Four 800 ohm units in parallel under each load and four in series under each diode keep the
+* mirror ratio at 16. The drop of about 0.12 V is what the CMFB pair can spare at ff_hot, and
+* it cuts the noise of the loads to about a quarter.
+XRL1A sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1B sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1C sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1D sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2A sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2B sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2C sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2D sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 
 * OUTPUT STAGE
 XM3 out_p d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96  $ gm near 5 mS, output pole
@@ -44,11 +57,20 @@ XRS1 fb_p cms vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm sense
 XRS2 fb_n cms vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm sense
 XCS1 fb_p cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ cancels the pole of the sense node
 XCS2 fb_n cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMCT ctail ib vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96  $ 75 uA
-XMC1 ncm cms ctail ctail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ low gm/Id keeps the loop slow
-XMC2 ndm vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ low gm/Id keeps the loop slow
-XMD1 ncm ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16  $ one finger of a load
-XMD2 ndm ndm vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMCT ctail ib vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=20.3 as=20.3 pd=145.8 ps=145.8  $ 84 uA, so 16 x half of it matches the load current, which XMT's higher drain voltage raises
+* The pair bodies sit at vdd, because the body effect lifts ctail and keeps XMC1 out of triode at ff_hot.
+XMC1 ncm cms ctail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ low gm/Id keeps the loop slow
+XMC2 ndm vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ low gm/Id keeps the loop slow
+XMD1 ncm ncm sd1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ two fingers of a load
+XMD2 ndm ndm sd2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XRD1A sd1 rd1a vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD1B rd1a rd1b vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD1C rd1b rd1c vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD1D rd1c vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD2A sd2 rd2a vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD2B rd2a rd2b vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD2C rd2b rd2c vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD2D rd2c vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XMZ3 ncm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZ4 ndm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,0 +1,84 @@
+# wurx: 915 MHz wake-up receiver front end
+
+wurx is the analog front end of a duty-cycled 915 MHz wake-up receiver, built as a hard macro on SKY130 from the kit's 1.8 V transistors, poly resistors and MIM capacitors. It takes a single-ended 50 ohm antenna signal through a bond wire and pad, amplifies it in an inductor-less noise-cancelling balun LNA, converts it to a current in two flipped voltage followers with R1, mixes it to a 2 MHz IF in a double-balanced current-mode passive mixer and turns it into a differential baseband voltage in a TIA. The macro wakes from power-down in well under 2 us and leaks under 2 uA when off. The LNA's balance is trimmed in production through a 4-bit CS load code.
+
+```
+ rf pin   bond wire 1 nH, Q 10
+ 50 ohm --^^^^--+------------> wurx_lna  CG/CS noise-cancelling balun   <-- trim0..trim3
+                = pad 200 fF        | out_cg              | out_cs
+                          test_cs ->wurx_fvf             wurx_fvf<- test_cg
+                                    | FVF, mute, R1, Cdc  |
+                                    | i_p                 | i_n
+ lo_p, lo_n --> wurx_lobuf ------> wurx_mixer  four NMOS switches at vcm
+                                    | if_p, if_n
+                                   wurx_tia  two-stage Miller OTA, R2-C2, CMFB to vcm
+                                    |
+                                   bb_p, bb_n --> 1 pF || 100 kohm
+ iref 10 uA, en --> wurx_bias --> mirrors, CG replica gate, vcm, fast-settle pulse
+```
+
+## Results
+
+RESULTS
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| wurx_bias | ip/wurx_bias.spice | Mirrors the 10 uA reference into every branch, sets the CG gate from a one-finger replica over 15 sink units, makes vcm near 0.5 V, gates everything off when en is low, and makes a fast-settle pulse of about 0.3 us after en rises |
+| wurx_lna | ip/wurx_lna.spice | CG stage at 1.5 mA with a 330 ohm poly sink at rf_in near 0.5 V, cascoded CS stage near 4 mA, CS load as a fixed poly resistor with four binary-weighted switched legs |
+| wurx_fvf | ip/wurx_fvf.spice | Flipped voltage follower with AC-coupled input, series mute switch after the follower, a dummy load that holds its load while muted, R1 and a DC-blocking capacitor |
+| wurx_lobuf | ip/wurx_lobuf.spice | Gated inverter chains that drive the switch gates rail to rail, held low in power-down |
+| wurx_mixer | ip/wurx_mixer.spice | Four lvt NMOS switches with source and drain at vcm |
+| wurx_tia | ip/wurx_tia.spice | Fully differential two-stage Miller OTA with a PMOS input pair, R2 near 1.1 kohm, C2 14.5 pF, C1 1.8 pF, resistive CMFB to vcm, and pull-ups that free the first stage when the outputs start at vdd |
+
+ip/wurx_fe.spice is the top level. It wires the blocks and is included by the testbenches.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | in | RF input after bond wire and pad, DC near 0.5 V set inside, source AC coupled |
+| lo_p, lo_n | in | 915 MHz LO, complementary 0 to vdd square waves |
+| bb_p, bb_n | out | Baseband outputs at vcm |
+| iref | in | Bench reference, sinks 10 uA |
+| en | in | 1 = active, 0 = power-down |
+| trim0 to trim3 | in | CS load code, trim0 is the LSB, default code 8, a higher code gives more CS gain |
+| test_cg | in | 1 = CG path only (the follower on out_cs is muted) |
+| test_cs | in | 1 = CS path only (the follower on out_cg is muted) |
+| vdd_rf, vdd_bb, vdd_lo | supply | LNA; followers, TIA and bias; LO buffers |
+| vss | ground | Common ground and substrate |
+
+## Testbenches
+
+Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot and ff_hot unless its row names fewer corners.
+
+| Bench | What it runs |
+|---|---|
+| s11 | AC of the whole macro at its operating point, 800 to 1000 MHz, S11 at the source side of the bond wire |
+| conv_gain | 1.5 us transient of the whole macro at -50 dBm, 917 MHz RF, 915 MHz LO, gain from a 1 us Fourier window; also the switch overdrive |
+| receive | 3.2 us transient from power-down, gain 2 us after en rises (tt) |
+| nf | .noise of the whole macro at fLO and its odd harmonics up to 7 fLO, folded by 1/n^2, and a static .noise of R1, the mixer and the TIA at 2 MHz |
+| balance | one AC run a mismatch sample over the 16 trim codes, the trim procedure, imbalance after trim and at the default code, phase at every code |
+| wakeup | a reference run from the enabled operating point, then a 3 us run from power-down with both outputs pulled to vdd, en rising at 0.1 us |
+| supply, pd_current | short transients of the active and the power-down current |
+| tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads |
+| bias_start | enable step and slow supply ramp of the bias block |
+| lna_gain | LNA output gains, mute shift and CS gain per code at 917 MHz |
+
+The noise figure is a cascade estimate from .noise, because ngspice has no periodic noise analysis. The source resistor is held at 290 K through its dtemp at every corner.
+
+Until the Verilog-A model exists, the half-path gains on which the balance bench runs the trim procedure are the LNA's own output gains at 917 MHz, and the per-code CS gain table (wurx/data/cs_gain_table.csv, written by `make table`) comes from the LNA schematic at tt. The bench prints a note saying so.
+
+## Setting up and running
+
+Two commands do all set-up on a fresh machine with the tools below. The first runs the main job, the conversion gain of the whole macro at the typical corner, and the second passes the tests of the measurement code:
+
+```
+make typical
+make test
+```
+
+`make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+
+The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. `signoff run signoff/wurx.toml` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, signoff/pending, which CI prints.
