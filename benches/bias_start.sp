@@ -16,57 +16,37 @@ Ren_r vdd_r en_r 1k
 xbias_r iref_r en_r vg_cg_r ib_cs_r ib_fvf_p_r ib_fvf_n_r ib_tia_r vcm_r settle_r vdd_r 0 wurx_bias
 
 * LOADS
-.subckt bias_load vg_cg ib_cs ib_fvf_p ib_fvf_n ib_tia vcm settle vdd
+.include benches/fixture.spice
+.subckt bias_load vg_cg ib_cs ib_fvf_p ib_fvf_n ib_tia vcm settle vdd en
 
-* CS diode of the LNA, 4 fingers for 50 uA near 0.65 V
+* The real blocks, wired as in the top, with an ammeter in each bias line. The RF
+* source is quiet and the LO pins sit in one phase, so nothing toggles.
 Vm_cs ib_cs cs 0
-XLCS1 cs cs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCS2 cs cs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCS3 cs cs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCS4 cs cs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* follower diodes with the gate of a 20 times source
 Vm_fp fp ib_fvf_p 0
-XLFP fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XLFPG vdd fp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=29.73 pd=215.8 ps=221.06
 Vm_fn fn ib_fvf_n 0
-XLFN fn fn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XLFNG vdd fn vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=29.73 pd=215.8 ps=221.06
-
-* TIA diode with the gates of its 2 mA of sources
 Vm_tia tia ib_tia 0
-XLTIA tia tia vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XLTIAG vdd tia vdd vdd sky130_fd_pr__pfet_01v8 w=1560 l=0.5 nf=312 ad=226.2 as=226.93 pd=1650.48 ps=1655.64
 
-* CG stage of the LNA with its gate decoupling
-XLCGC vg_cg 0 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-Vm_cg vdd cgtop 0
-XLRCG cgtop cgd 0 sky130_fd_pr__res_high_po w=5.73 l=5.7
-XLCG cgd vg_cg cgs 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-XLRSK cgs 0 0 sky130_fd_pr__res_high_po w=5.73 l=4.54
-
-* TIA CMFB reference gate
-XLVCM 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-
-* settle switches of the other blocks, and its wire (estimate)
-XLS1 0 settle 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLS2 0 settle 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLS3 0 settle 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLS4 0 settle 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLS5 0 settle 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLS6 0 settle 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_settle settle 0 100f
+xsource 0 port rf_in 0 wurx_rf_source
+xlna rf_in out_cg out_cs vg_cg cs 0 0 0 vdd en settle vdd 0 wurx_lna
+xfvf_cg out_cg i_p cg_loop cg_loop fp 0 en settle vdd 0 wurx_fvf
+xfvf_cs out_cs i_n cs_loop cs_loop fn 0 en settle vdd 0 wurx_fvf
+Rlo_p lo_p 0 50
+Rlo_n lo_n vdd 50
+xlobuf lo_p lo_n en lo_sw_p lo_sw_n vdd 0 wurx_lobuf
+xmixer i_p i_n lo_sw_p lo_sw_n if_p if_n 0 wurx_mixer
+xtia if_p if_n bb_p bb_n bb_p bb_n tia vcm en settle vdd 0 wurx_tia
+xbb bb_p bb_n wurx_bb_load
 .ends bias_load
 
-xload_e vg_cg_e ib_cs_e ib_fvf_p_e ib_fvf_n_e ib_tia_e vcm_e settle_e vdd_e bias_load
-xload_r vg_cg_r ib_cs_r ib_fvf_p_r ib_fvf_n_r ib_tia_r vcm_r settle_r vdd_r bias_load
+xload_e vg_cg_e ib_cs_e ib_fvf_p_e ib_fvf_n_e ib_tia_e vcm_e settle_e vdd_e en_e bias_load
+xload_r vg_cg_r ib_cs_r ib_fvf_p_r ib_fvf_n_r ib_tia_r vcm_r settle_r vdd_r en_r bias_load
 
 * Trapezoidal integration rings on the ammeter currents of the diode loads, so the run uses gear.
 .options method=gear
 
 .control
 save v(vdd_e) v(vg_cg_e) v(vg_cg_r) v(vcm_e) v(vcm_r) v(settle_e) v(settle_r)
-+ i(v.xload_e.vm_cs) i(v.xload_e.vm_fp) i(v.xload_e.vm_fn) i(v.xload_e.vm_tia) i(v.xload_e.vm_cg)
++ i(v.xload_e.vm_cs) i(v.xload_e.vm_fp) i(v.xload_e.vm_fn) i(v.xload_e.vm_tia) @m.xload_e.xlna.xmcg.msky130_fd_pr__nfet_01v8[id]
 + i(v.xload_r.vm_cs) i(v.xload_r.vm_fp) i(v.xload_r.vm_fn) i(v.xload_r.vm_tia)
 tran 2n 14u 0 5n
 
@@ -120,7 +100,7 @@ meas tran i_cs avg i(v.xload_e.vm_cs) from=13.5u to=14u
 meas tran i_fvf_p avg i(v.xload_e.vm_fp) from=13.5u to=14u
 meas tran i_fvf_n avg i(v.xload_e.vm_fn) from=13.5u to=14u
 meas tran i_tia avg i(v.xload_e.vm_tia) from=13.5u to=14u
-meas tran i_cg avg i(v.xload_e.vm_cg) from=13.5u to=14u
+meas tran i_cg avg @m.xload_e.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] from=13.5u to=14u
 let vcm_v = vcm_avg
 let vg_cg_v = vg_cg_avg
 let ib_cs_ua = i_cs * 1e6

@@ -29,7 +29,7 @@ XMPOFF pgate enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58
 * SOURCED OUTPUTS
 * 100 uA into the CG replica, 20 fingers
 XMPCG vg_cg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
-* 50 uA to the CS diode of the LNA, 10 fingers, cascoded like the master
+* 50 uA to the CS bias multiplier of the LNA, 10 fingers, cascoded like the master
 XMPCS pcs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 XMPCSC ib_cs vcm pcs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 

@@ -25,12 +25,22 @@ XRcg vdd out_cg vss sky130_fd_pr__res_high_po w=5.73 l=5.95
 XCcg vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * CS GATE BIAS
-* one 5 um finger at 50 uA against 74 in the CS device, 4 mA once the CS drain sits higher
-XMdio ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdio_off ib_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ib_cs is multiplied by 8 inside the LNA so that the CS diode can have 8 fingers at the CS
+* finger density. A single diode finger moved the CS gain by 0.4 dB rms over mismatch.
+* multiplier, long devices, about 1 % of CS current rms
+XMmir_a ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMmir_b pg_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 5/1 um fingers keep pg_cs above 0.45 V at ss_cold, so XMmir_b stays saturated
+XMmir_c pg_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMmir_d vb_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+XMmir_off pg_cs en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref_off ib_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 8 fingers of 5 um at 400 uA against 74 in the CS device
+XMdio vb_cs vb_cs vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMdio_off vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 20 kohm keeps the diode off the RF gate
-XRgb ib_cs g_cs vss sky130_fd_pr__res_high_po w=0.69 l=41.35
-XMgb_short ib_cs settle_buf g_cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRgb vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+XMgb_short vb_cs settle_buf g_cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 5 pF against about 0.4 pF of CS gate
 XCc g_cs rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
