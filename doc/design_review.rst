@@ -108,3 +108,51 @@ rows named in ``signoff/wurx.toml`` alone are the project's own.
        that run.
      - Row ``wakeup``. The bench refuses a reference run that drifts by more
        than 0.5 % in its last 0.5 us.
+
+Review of the first transistor-level cut
+----------------------------------------
+
+The departures listed in the design notes (follower current, TIA loads and
+pull-ups, mute dummy load, CS bias multiplier, trim, noise split, supply) were
+read against the specification and the plan by a reviewer who had only those
+documents and the notes, and who worked by calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - If the 2 MHz noise run kept Cdc (several pF, tens of kohm at the IF),
+       the noise of R1 and Ron would be scaled away and the OTA's noise gain
+       would read near 1 instead of 1 + R2 / (R1 + Ron), so NF would read
+       about 1 dB low.
+     - serious as reported
+     - No circuit change. The case does not hold for the bench as built: its
+       2 MHz run bypasses Cdc with 1 uF, so the TIA sees R1 + Ron. The notes
+       had left this out and now say so. The known-answer check of the OTA
+       noise gain that the reviewer proposed is not added yet.
+     - Row ``nf`` at every corner. The nf bench prints the back end's share
+       (2.69 of the noise factor at ff_hot).
+   * - C2
+     - A degenerated load's noise current falls to 0.44 to 0.63 of the
+       undegenerated device at gm R of 1 to 2, not to a quarter, and the
+       degenerated CMFB diodes lower the pole at their node.
+     - minor
+     - The notes now give the back end's share from the nf bench instead of
+       the quarter. The common-mode loop is measured with both loads.
+     - Row ``tia_pm_cm`` at every corner (51.4 degrees at ff_hot, the
+       lowest).
+   * - C3
+     - The CS bias multiplier's PMOS output is a single off device from
+       vdd_rf in power-down, against the plan's rule of two off devices in
+       series.
+     - minor
+     - No circuit change: the device is 1 um long, and the vdd_rf share of
+       the power-down current at ff_hot stayed at 0.29 uA with it.
+     - Row ``i_pd`` at ff_hot (0.38 uA in all). pd_current prints the
+       vdd_rf share.
