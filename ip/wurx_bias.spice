@@ -107,4 +107,15 @@ XMSB1P settle_b sraw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=
 * output stage drives the switch gates of every block
 XMSB2N settle settle_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSB2P settle settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE LOAD ESTIMATES
+* Routing estimates, dropped once the block is drawn and extracted
+Cwire_vg_cg vg_cg vss 50f  $ to the LNA
+Cwire_vcm vcm vss 80f  $ to the TIA and the mixer side
+Cwire_settle settle vss 100f  $ to the switches of every block
+Cwire_ib_cs ib_cs vss 40f  $ to the LNA
+Cwire_ib_fvf_p ib_fvf_p vss 40f  $ to the follower
+Cwire_ib_fvf_n ib_fvf_n vss 40f  $ to the follower
+Cwire_ib_tia ib_tia vss 40f  $ to the TIA
+
 .ends wurx_bias

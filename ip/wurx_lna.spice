@@ -98,4 +98,13 @@ XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
 XRleg3 leg3 out_cs vss sky130_fd_pr__res_high_po w=5.73 l=6.53
 
+
+* WIRE LOAD ESTIMATES
+* Routing estimates, dropped once the block is drawn and extracted
+Cwire_rf_in rf_in vss 30f  $ pad to the CG source, sink and CS coupling cap
+Cwire_out_cg out_cg vss 25f  $ to the follower input
+Cwire_out_cs out_cs vss 25f  $ to the follower input
+Cwire_g_cs g_cs vss 15f  $ coupling cap to the CS gate
+Cwire_cs_d cs_d vss 10f  $ CS drain to cascode
+
 .ends

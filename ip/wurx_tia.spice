@@ -84,4 +84,10 @@ XC2D fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XC1A if_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ C1 1.8 pF, low input impedance at the LO harmonics
 XC1B if_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+
+* WIRE LOAD ESTIMATES
+* Routing estimates, dropped once the block is drawn and extracted
+Cwire_out_p out_p vss 20f  $ to the output pin
+Cwire_out_n out_n vss 20f  $ to the output pin
+
 .ends
