@@ -137,7 +137,7 @@ documents and the notes, and who worked by calculation.
        had left this out and now say so. The known-answer check of the OTA
        noise gain that the reviewer proposed is not added yet.
      - Row ``nf`` at every corner. The nf bench prints the back end's share
-       (2.69 of the noise factor at ff_hot).
+       (2.71 of the noise factor at ff_hot).
    * - C2
      - A degenerated load's noise current falls to 0.44 to 0.63 of the
        undegenerated device at gm R of 1 to 2, not to a quarter, and the
@@ -145,7 +145,7 @@ documents and the notes, and who worked by calculation.
      - minor
      - The notes now give the back end's share from the nf bench instead of
        the quarter. The common-mode loop is measured with both loads.
-     - Row ``tia_pm_cm`` at every corner (51.4 degrees at ff_hot, the
+     - Row ``tia_pm_cm`` at every corner (52.1 degrees at ff_hot, the
        lowest).
    * - C3
      - The CS bias multiplier's PMOS output is a single off device from

@@ -19,31 +19,31 @@ wurx is the analog front end of a duty-cycled 915 MHz wake-up receiver, built as
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from `signoff run signoff/wurx.toml` on commit 96361cc, at tt, ss_cold, ss_hot and ff_hot. Its verdict was SIGNOFF OPEN: every transistor row is met, and the model's row waits for the Verilog-A model, as signoff/pending says. Balance rows run 30 mismatch samples a corner. The last two rows are the project's own.
+Every figure below is from the schematic (no layout is extracted yet), from `signoff run signoff/wurx.toml` on commit b496593, at tt, ss_cold, ss_hot and ff_hot. Its verdict was SIGNOFF OPEN: every transistor row is met, and the model's row waits for the Verilog-A model, as signoff/pending says. Balance rows run 30 mismatch samples a corner. The last two rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11 from 800 to 1000 MHz, with bond wire and pad | at most -10 | -14.243 | dB | ss_hot | -18.977 | -14.243 | met on the schematic |
-| Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 22.383 | dB | ff_hot | 22.383 | 25.684 | met on the schematic |
-| Conversion gain 2 us after enable, from power-down | at least 20 | 24.504 | dB | tt | 24.504 | 24.504 | met on the schematic |
-| Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 8.4262 | dB | ff_hot | 5.6493 | 8.4262 | met on the schematic |
-| LNA output gain imbalance after trim, magnitude | at most 1 | 0.1457 | dB | ff_hot sample 13 | 0.0001 | 0.1457 | met on the schematic |
-| LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 3.785 | deg | tt sample 4 | 0.045 | 3.785 | met on the schematic |
-| LNA output gain imbalance at the default code | at most 1 | 1.1902 | dB | ss_hot sample 8 | 0.0001 | 1.1902 | missed on the schematic (stretch) |
-| LNA output phase error at the default code | at most 10 | 2.643 | deg | ss_hot sample 16 | 1.275 | 2.643 | met on the schematic (stretch) |
-| Code chosen from the half-path gains against the best code of a 16-code sweep | at most 1 | 1 | codes | tt sample 20 | 0 | 1 | met on the schematic |
+| S11 from 800 to 1000 MHz, with bond wire and pad | at most -10 | -14.042 | dB | ss_hot | -18.447 | -14.042 | met on the schematic |
+| Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 22.28 | dB | ff_hot | 22.28 | 25.323 | met on the schematic |
+| Conversion gain 2 us after enable, from power-down | at least 20 | 24.321 | dB | tt | 24.321 | 24.321 | met on the schematic |
+| Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 8.4423 | dB | ff_hot | 5.6536 | 8.4423 | met on the schematic |
+| LNA output gain imbalance after trim, magnitude | at most 1 | 0.1445 | dB | ss_cold sample 9 | 0.0027 | 0.1445 | met on the schematic |
+| LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 2.365 | deg | ss_hot sample 15 | 0.022 | 2.365 | met on the schematic |
+| LNA output gain imbalance at the default code | at most 1 | 1.2216 | dB | ss_hot sample 8 | 0.0036 | 1.2216 | missed on the schematic (stretch) |
+| LNA output phase error at the default code | at most 10 | 0.908 | deg | ss_hot sample 8 | 0.006 | 0.908 | met on the schematic (stretch) |
+| Code chosen from the half-path gains against the best code of a 16-code sweep | at most 1 | 1 | codes | ss_cold sample 9 | 0 | 1 | met on the schematic |
 | Distance of the best code from either end of the trim range | at least 1 | 3 | codes | ss_hot sample 8 | 3 | 7 | met on the schematic |
-| Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.4193 | us | ss_cold | 0.134 | 0.4193 | met on the schematic |
-| Active supply current, bench reference excluded | at most 12 | 9.9603 | mA | tt | 9.9603 | 9.9603 | met on the schematic |
-| Power-down supply current, bench reference excluded | at most 2 | 0.37656 | uA | ff_hot | 0.37656 | 0.37656 | met on the schematic |
-| TIA differential loop phase margin | at least 60 | 69.7 | deg | ff_hot | 69.7 | 82.4 | met on the schematic |
-| TIA common-mode loop phase margin | at least 45 | 51.41 | deg | ff_hot | 51.41 | 57.24 | met on the schematic |
-| Flipped voltage follower loop phase margin | at least 45 | 62.71 | deg | ss_cold | 62.71 | 66.75 | met on the schematic |
-| Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.17685 | us | ss_hot | 0 | 0.17685 | met on the schematic |
+| Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.4192 | us | ss_cold | 0.1328 | 0.4192 | met on the schematic |
+| Active supply current, bench reference excluded | at most 12 | 10.094 | mA | tt | 10.094 | 10.094 | met on the schematic |
+| Power-down supply current, bench reference excluded | at most 2 | 0.37653 | uA | ff_hot | 0.37653 | 0.37653 | met on the schematic |
+| TIA differential loop phase margin | at least 60 | 69.65 | deg | ff_hot | 69.65 | 82.32 | met on the schematic |
+| TIA common-mode loop phase margin | at least 45 | 52.11 | deg | ff_hot | 52.11 | 57.88 | met on the schematic |
+| Flipped voltage follower loop phase margin | at least 45 | 62.68 | deg | ss_cold | 62.68 | 66.66 | met on the schematic |
+| Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.17861 | us | ss_hot | 0 | 0.17861 | met on the schematic |
 | Conversion gain of the Verilog-A model against the transistors | at most 1 |  | dB |  |  |  | not measured |
 | Input third-order intercept on the model | at least -12 |  | dBm |  |  |  | not measured (stretch) |
-| LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.01309 | dB | ff_hot | 0.0050126 | 0.01309 | met on the schematic |
-| Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 2.335 | mV | ff_hot | 0.289 | 2.335 | met on the schematic |
+| LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.012872 | dB | ff_hot | 0.0048062 | 0.012872 | met on the schematic |
+| Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 2.334 | mV | ff_hot | 0.288 | 2.334 | met on the schematic |
 
 The plots in doc/plots come from the same run (schematic): S11 at every corner (s11.png), the baseband output at -50 dBm (baseband.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py build/signoff/wurx/spec LABEL` writes them again after a run.
 

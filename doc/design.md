@@ -1,17 +1,17 @@
 # Design notes
 
-The macro follows the plan in "Wake-up receiver front end: architecture" with the fixes of its design review. This note lists where the first transistor-level cut departs from that plan, and why. Figures are from the schematic, from `signoff run signoff/wurx.toml` on commit 96361cc unless a note in doc/failures is named for them, with the bench beside each.
+The macro follows the plan in "Wake-up receiver front end: architecture" with the fixes of its design review. This note lists where the first transistor-level cut departs from that plan, and why. Figures are from the schematic, from `signoff run signoff/wurx.toml` on commit b496593 unless a note in doc/failures is named for them, with the bench beside each.
 
 ## Gain
-The plan's LNA gain of 2 gm1 Rcg (22.9 dB) leaves out the output resistance of the CG device, about 2.9 kohm beside Rcg, which costs about 1.1 dB. The LNA gives 21.9 dB at tt, 23.1 dB at ss_cold, 22.7 dB at ss_hot and 20.5 dB at ff_hot (lna_gain). Raising Rcg was tried and dropped, because the CG device then runs short of headroom at ss_hot. R2 is about 1.1 kohm instead of 1 kohm, which makes up the loss at the LO edges. The conversion gain is 24.5 dB at tt, 25.7 dB at ss_cold, 24.5 dB at ss_hot and 22.4 dB at ff_hot (conv_gain).
+The plan's LNA gain of 2 gm1 Rcg (22.9 dB) leaves out the output resistance of the CG device, about 2.9 kohm beside Rcg, which costs about 1.1 dB. The LNA gives 21.9 dB at tt, 23.0 dB at ss_cold, 22.6 dB at ss_hot and 20.4 dB at ff_hot (lna_gain). Raising Rcg was tried and dropped, because the CG device then runs short of headroom at ss_hot. R2 is about 1.1 kohm instead of 1 kohm, which makes up the loss at the LO edges. The conversion gain is 24.3 dB at tt, 25.3 dB at ss_cold, 24.2 dB at ss_hot and 22.3 dB at ff_hot (conv_gain).
 
 ## Followers
-- Each follower runs at 0.75 mA instead of 0.5 mA, with XM1, XM2 and the current source scaled together, because the followers' noise was 1.8 of the noise factor at ff_hot. The followers now take 1.5 mA in all.
+- Each follower runs at 0.75 mA instead of 0.5 mA, with XM1, XM2 and the current source scaled together, because the followers' noise was 1.8 of the noise factor at ff_hot (the note on the noise figure at ff_hot). The followers now take 1.5 mA in all.
 - The mirror gates of the follower's current source and replica sit behind 9 kohm and 0.2 pF, which keeps the bias block's noise out of the follower current.
 - A dummy load (a copy of the mute switch, a resistor and 2 pF to vss) is switched onto the follower output while it is muted. Without it the muted follower's input admittance moves and the half-path gains shift by 0.12 dB. It carries no DC.
 
 ## TIA
-- The first-stage NMOS loads are twice as wide and each sits on about 200 ohm of poly, which lowers their noise current. Together with the wider input pair this took the back end's share of the noise factor at ff_hot from 4.44 to 2.69 (nf, and the note on the noise figure at ff_hot). The CMFB diodes use the same units, so the mirror ratio of 16 holds at every corner.
+- The first-stage NMOS loads are twice as wide and each sits on about 200 ohm of poly, which lowers their noise current. Together with the wider input pair this took the back end's share of the noise factor at ff_hot from 4.44 to 2.71 (nf, and the note on the noise figure at ff_hot). The CMFB diodes use the same units, so the mirror ratio of 16 holds at every corner.
 - Each first-stage node has a 25 uA PMOS pull-up, and the loads follow the CMFB amplifier. With both outputs at vdd the pair is cut off, the loads turn off and the pull-ups lift the first stage, so the TIA cannot latch with its outputs at vdd.
 - The input pair is 960 um wide at 0.6 mA a side, near moderate inversion.
 - The output common mode lies within 3 mV of vcm at every corner.
@@ -28,6 +28,6 @@ The nf bench splits the cascade at the R1 inputs. Everything ahead of R1 (source
 | Supply | Current | Plan |
 |---|---|---|
 | vdd_rf (LNA) | 5.73 mA | 5.5 mA |
-| vdd_bb (followers, TIA, bias) | 3.80 mA | 3.3 mA, with the followers at 1.0 mA |
-| vdd_lo (LO buffers) | 0.44 mA | 1.5 mA |
-| Total | 9.96 mA (supply) | 10.3 mA, limit 12 mA |
+| vdd_bb (followers, TIA, bias) | 3.79 mA | 3.3 mA, with the followers at 1.0 mA |
+| vdd_lo (LO buffers) | 0.57 mA | 1.5 mA |
+| Total | 10.09 mA (supply) | 10.3 mA, limit 12 mA |
