@@ -51,27 +51,32 @@ def s11(run, label):
     save(fig, "s11.png")
 
 
-def baseband(run, label):
-    fig, axis = figure(f"Baseband output at -50 dBm, 2 MHz IF (schematic, {label})")
+def per_corner(run, label, bench, title, ylabel, trace):
+    """One smoothed trace a corner against time, from each corner's wrdata file of the bench."""
+    fig, axis = figure(f"{title} (schematic, {label})")
     for corner in CORNERS:
-        time, (positive, negative) = read_wrdata(run / "conv_gain" / corner / "conv_gain.dat", 2)
-        axis.plot(time * 1e6, 1e3 * moving_average(time, positive - negative, 4 / 915e6), label=corner)
+        time, value = trace(run / bench / corner)
+        axis.plot(time * 1e6, moving_average(time, value, 4 / 915e6), label=corner)
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("bb_p - bb_n (mV)")
+    axis.set_ylabel(ylabel)
     axis.legend(fontsize=7)
-    save(fig, "baseband.png")
+    save(fig, f"{bench}.png")
+
+
+def baseband(run, label):
+    def trace(folder):
+        time, (positive, negative) = read_wrdata(folder / "conv_gain.dat", 2)
+        return time, 1e3 * (positive - negative)
+
+    per_corner(run, label, "conv_gain", "Baseband output at -50 dBm, 2 MHz IF", "bb_p - bb_n (mV)", trace)
 
 
 def wakeup(run, label):
-    fig, axis = figure(f"Wake-up from outputs at vdd, en at 0.1 us (schematic, {label})")
-    for corner in CORNERS:
-        time, vectors = read_wrdata(run / "wakeup" / corner / "wakeup.dat", 12)
-        common = 0.5 * (vectors[0] + vectors[1])
-        axis.plot(time * 1e6, moving_average(time, common, 4 / 915e6), label=corner)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("baseband common mode (V)")
-    axis.legend(fontsize=7)
-    save(fig, "wakeup.png")
+    def trace(folder):
+        time, vectors = read_wrdata(folder / "wakeup.dat", 12)
+        return time, 0.5 * (vectors[0] + vectors[1])
+
+    per_corner(run, label, "wakeup", "Wake-up from outputs at vdd, en at 0.1 us", "baseband common mode (V)", trace)
 
 
 def tia_loop(run, label):

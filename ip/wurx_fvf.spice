@@ -75,7 +75,6 @@ XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=2.85 l=2.47
 * stands for Cdc in series with the capacitance of the i_p node
 XCdummy dm_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-
 * WIRE LOAD ESTIMATES
 * Routing estimates, dropped once the block is drawn and extracted
 Cwire_fo fo vss 15f  $ follower source to the mute switch

@@ -45,7 +45,7 @@ XMgb_short vb_cs settle_buf g_cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 XCc g_cs rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * CS STAGE
-* 74 fingers of 5 um, gm near 57 mS at 4 mA
+* 74 fingers of 5 um at 3.8 mA (74:8 to the diode), gm near 54 mS
 XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55.1 pd=391.46 ps=399.92
 * cascode on en_buf cuts the Miller capacitance and stacks the CS off in power-down
 * 24 fingers keep the cascode node pole high, CS phase lag near 6 degrees
@@ -97,7 +97,6 @@ XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 * MSB leg 464 ohm
 XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
 XRleg3 leg3 out_cs vss sky130_fd_pr__res_high_po w=5.73 l=6.53
-
 
 * WIRE LOAD ESTIMATES
 * Routing estimates, dropped once the block is drawn and extracted

@@ -40,7 +40,6 @@ XMNK hb_n enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=
 XMNL fc_n engate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XMNM hd_n enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ twice the drive of the inverter it feeds
 
-
 * WIRE LOAD ESTIMATES
 * Routing estimates, dropped once the block is drawn and extracted
 Cwire_lo_sw_p lo_sw_p vss 40f  $ buffer to both switch gates of its phase

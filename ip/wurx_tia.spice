@@ -30,7 +30,7 @@ XMZ2 d1n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * LOAD DEGENERATION
 * Four 800 ohm units in parallel under each load and four in series under each diode keep the
 * mirror ratio at 16. The drop of about 0.12 V is what the CMFB pair can spare at ff_hot, and
-* it cuts the noise of the loads to about a quarter.
+* it lowers the noise current of the loads, the largest part of the back-end noise before.
 XRL1A sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL1B sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL1C sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
@@ -83,7 +83,6 @@ XC2C fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XC2D fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XC1A if_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ C1 1.8 pF, low input impedance at the LO harmonics
 XC1B if_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 
 * WIRE LOAD ESTIMATES
 * Routing estimates, dropped once the block is drawn and extracted

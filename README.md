@@ -45,7 +45,7 @@ Every figure below is from the schematic (no layout is extracted yet), from `sig
 | LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.012872 | dB | ff_hot | 0.0048062 | 0.012872 | met on the schematic |
 | Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 2.334 | mV | ff_hot | 0.288 | 2.334 | met on the schematic |
 
-The plots in doc/plots come from the same run (schematic): S11 at every corner (s11.png), the baseband output at -50 dBm (baseband.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py build/signoff/wurx/spec LABEL` writes them again after a run.
+The plots in doc/plots come from the same run (schematic): S11 at every corner (s11.png), the baseband output at -50 dBm (conv_gain.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py build/signoff/wurx/spec LABEL` writes them again after a run.
 
 Design notes, with the places where the circuit departs from its plan, are in doc/design.md. The design review table is doc/design_review.rst, and doc/failures holds a short note for each design failure met on the way.
 
@@ -54,7 +54,7 @@ Design notes, with the places where the circuit departs from its plan, are in do
 | Block | File | Function |
 |---|---|---|
 | wurx_bias | ip/wurx_bias.spice | Mirrors the 10 uA reference into every branch, sets the CG gate from a one-finger replica over 15 sink units, makes vcm near 0.5 V, gates everything off when en is low, and makes a fast-settle pulse of about 0.3 us after en rises |
-| wurx_lna | ip/wurx_lna.spice | CG stage at 1.5 mA with a 330 ohm poly sink at rf_in near 0.5 V, cascoded CS stage near 4 mA, CS load as a fixed poly resistor with four binary-weighted switched legs |
+| wurx_lna | ip/wurx_lna.spice | CG stage at 1.5 mA with a 330 ohm poly sink at rf_in near 0.5 V, cascoded CS stage near 3.8 mA biased through a x8 current multiplier, CS load as a fixed poly resistor with four binary-weighted switched legs |
 | wurx_fvf | ip/wurx_fvf.spice | Flipped voltage follower with AC-coupled input, series mute switch after the follower, a dummy load that holds its load while muted, R1 and a DC-blocking capacitor |
 | wurx_lobuf | ip/wurx_lobuf.spice | Gated inverter chains that drive the switch gates rail to rail, held low in power-down |
 | wurx_mixer | ip/wurx_mixer.spice | Four lvt NMOS switches with source and drain at vcm |
@@ -97,6 +97,10 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot and f
 The noise figure is a cascade estimate from .noise, because ngspice has no periodic noise analysis. The source resistor is held at 290 K through its dtemp at every corner.
 
 Until the Verilog-A model exists, the half-path gains on which the balance bench runs the trim procedure are the LNA's own output gains at 917 MHz, and the per-code CS gain table (wurx/data/cs_gain_table.csv, written by `make table`) comes from the LNA schematic at tt. The bench prints a note saying so.
+
+## Not applicable
+
+The macro has no clocked logic. Its control pins are static levels buffered inside the blocks, and the fast-settle pulse is a transistor-level delay in wurx_bias. The specification's logic checks (a self-checking logic bench, the reset test, the OpenROAD flow and a logic fault) therefore have nothing to judge.
 
 ## Setting up and running
 
