@@ -53,13 +53,17 @@ XMrep_off rep en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * INPUT COUPLING
 XRgb rep gate vss sky130_fd_pr__res_high_po w=0.69 l=83.8
 XMgb_short rep settle_b gate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCin in gate sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCinA in gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+XCinB in gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * MUTE AND OUTPUT
 XMmute fo mute_g r1_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
 * R1 near 380 ohm, with switch and mixer Ron near 450 ohm
 XR1 r1_a r1_b vss sky130_fd_pr__res_high_po w=2.85 l=2.08
-XCdc r1_b out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCdcA r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCdcB r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCdcC r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCdcD r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * DUMMY LOAD
 * While muted, a copy of the switch and a resistor into 2 pF to vss hold the follower's load
@@ -73,7 +77,8 @@ XMdummy fo dummy_g dm_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=
 * R1 lengthened by the switch and TIA input resistance of the mixer path
 XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=2.85 l=2.47
 * stands for Cdc in series with the capacitance of the i_p node
-XCdummy dm_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCdummyA dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+XCdummyB dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * WIRE LOAD ESTIMATES
 * Routing estimates, dropped once the block is drawn and extracted

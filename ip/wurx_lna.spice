@@ -22,7 +22,10 @@ XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
 * Rcg near 410 ohm, out_cg near 1.18 V
 XRcg vdd out_cg vss sky130_fd_pr__res_high_po w=5.73 l=5.95
 * CG gate decoupling, about 4 pF
-XCcg vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCcgA vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCcgB vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCcgC vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCcgD vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * CS GATE BIAS
 * ib_cs is multiplied by 8 inside the LNA so that the CS diode can have 8 fingers at the CS
@@ -42,7 +45,11 @@ XMdio_off vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XRgb vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 XMgb_short vb_cs settle_buf g_cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 5 pF against about 0.4 pF of CS gate
-XCc g_cs rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Bottom plates on g_cs, because on rf_in their 40 fF to substrate would cost S11 margin.
+XCcA rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCcB rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCcC rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCcD rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * CS STAGE
 * 74 fingers of 5 um at 3.8 mA (74:8 to the diode), gm near 54 mS
@@ -52,7 +59,8 @@ XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55
 XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 XMcas_n cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas_p cas_g en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCcas cas_g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+XCcasB cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * CS LOAD AND TRIM
 * fixed part 185 ohm, code 8 near 138 ohm

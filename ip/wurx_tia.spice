@@ -47,9 +47,16 @@ XM5 out_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=69.6 as=69.6 p
 XM6 out_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84  $ 0.3 mA
 
 * MILLER COMPENSATION
-XCC1 out_p cz_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* bottom plates on the outputs, away from the high-impedance first stage
+XCC1A cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC1B cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC1C cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC1D cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRZ1 cz_p d1p vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-XCC2 out_n cz_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCC2A cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2B cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2C cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2D cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRZ2 cz_n d1n vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 
 * COMMON-MODE FEEDBACK
@@ -77,10 +84,23 @@ XMZ4 ndm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * FEEDBACK AND INPUT FILTER
 XR2A fb_p if_p vss sky130_fd_pr__res_high_po w=1.41 l=3.6  $ R2 near 1.1 kohm, makes up the loss at the LO edges
 XR2B fb_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=3.6  $ R2 near 1.1 kohm, makes up the loss at the LO edges
-XC2A fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-XC2B fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ C2 14.5 pF with XC2A, pole near 10 MHz
-XC2C fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-XC2D fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* C2 14.5 pF in eight 30 um units a side, pole near 10 MHz
+XC2P1 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P2 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P3 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P4 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P5 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P6 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P7 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2P8 fb_p if_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N1 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N2 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N3 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N4 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N5 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N6 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N7 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2N8 fb_n if_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1A if_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ C1 1.8 pF, low input impedance at the LO harmonics
 XC1B if_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
