@@ -20,7 +20,18 @@ XMcg out_cg vg_cg rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=15 ad=12.37 a
 * sink near 330 ohm, 1.5 mA at rf_in near 0.5 V
 XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
 * Rcg near 410 ohm, out_cg near 1.18 V
-XRcg vdd out_cg vss sky130_fd_pr__res_high_po w=5.73 l=5.95
+* Rcg, the fixed Rcs and the trim legs are units of one array, each 0.69 by 6.72 um and near
+* 3.69 kohm, so that the CS/CG load ratio tracks. Narrow units keep the poly area, and so the
+* load capacitance, near that of single resistors. At most 170 uA a unit, 250 uA/um.
+XRcg0 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg1 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg2 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg3 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg4 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg5 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg6 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg7 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcg8 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 * CG gate decoupling, about 4 pF
 XCcgA vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCcgB vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
@@ -63,8 +74,27 @@ XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCcasB cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * CS LOAD AND TRIM
-* fixed part 185 ohm, code 8 near 138 ohm
-XRcs vdd out_cs vss sky130_fd_pr__res_high_po w=5.73 l=1.98
+* fixed part 185 ohm from 20 units, code 8 near 138 ohm
+XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs3 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs4 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs5 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs6 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs7 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs8 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs9 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs10 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs11 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs12 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs13 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs14 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs15 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs16 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs17 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs18 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRcs19 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 XMt0_i trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt0_ip trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,9 +102,9 @@ XMt0_na sw0 en_buf t0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt0_nb t0_mid trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt0_pa sw0 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt0_pb sw0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* LSB leg 3.71 kohm, switch near 5 %
+* LSB leg 3.69 kohm, one unit, switch near 5 %
 XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XRleg0 leg0 out_cs vss sky130_fd_pr__res_high_po w=1.41 l=14.16
+XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 XMt1_i trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt1_ip trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,9 +112,10 @@ XMt1_na sw1 en_buf t1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt1_nb t1_mid trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt1_pa sw1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt1_pb sw1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* leg 1.86 kohm
+* leg 1.84 kohm, two units
 XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRleg1 leg1 out_cs vss sky130_fd_pr__res_high_po w=1.41 l=6.47
+XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 XMt2_i trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt2_ip trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,9 +123,12 @@ XMt2_na sw2 en_buf t2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt2_nb t2_mid trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt2_pa sw2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2_pb sw2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* leg 928 ohm
+* leg 922 ohm, four units
 XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XRleg2 leg2 out_cs vss sky130_fd_pr__res_high_po w=2.85 l=6.51
+XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg2_2 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg2_3 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 XMt3_i trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt3_ip trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,16 +136,15 @@ XMt3_na sw3 en_buf t3_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt3_nb t3_mid trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt3_pa sw3 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MSB leg 464 ohm
+* MSB leg 461 ohm, eight units
 XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
-XRleg3 leg3 out_cs vss sky130_fd_pr__res_high_po w=5.73 l=6.53
-
-* WIRE LOAD ESTIMATES
-* Routing estimates, dropped once the block is drawn and extracted
-Cwire_rf_in rf_in vss 30f  $ pad to the CG source, sink and CS coupling cap
-Cwire_out_cg out_cg vss 25f  $ to the follower input
-Cwire_out_cs out_cs vss 25f  $ to the follower input
-Cwire_g_cs g_cs vss 15f  $ coupling cap to the CS gate
-Cwire_cs_d cs_d vss 10f  $ CS drain to cascode
+XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_2 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_3 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_4 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_5 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_6 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XRleg3_7 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 .ends
