@@ -5,7 +5,7 @@ BENCH ?= conv_gain
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup typical sim test table signoff lock clean
+.PHONY: all setup typical sim test table layout signoff lock clean
 
 all: test
 
@@ -26,6 +26,12 @@ test: setup
 # per-code CS gain table of the trim procedure, from the LNA schematic at tt
 table:
 	$(PYTHON) -m wurx.cs_table
+
+# drawn LNA: GDS in build/layout; any generator warning or error on stderr stops the build
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/wurx_lna.tcl > build/layout/magic.log 2> build/layout/magic.err || { cat build/layout/magic.err; exit 1; }
+	@if grep -v RLIMIT_NOFILE build/layout/magic.err | grep -q .; then cat build/layout/magic.err; exit 1; fi
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

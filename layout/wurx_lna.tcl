@@ -3,7 +3,9 @@
 
 set out build/layout
 file mkdir $out
+file delete -force $out/wurx_lna.gds
 drc off
+units internal
 snap internal
 crashbackups stop
 load wurx_lna -silent
@@ -27,10 +29,48 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via1 {x y} { square via1 $x $y 0.26 }
-proc via2 {x y} { square via2 $x $y 0.28 }
-proc via3 {x y} { square via3 $x $y 0.32 }
-proc m1m3 {x y} { via1 $x $y; via2 $x $y; square metal3 $x $y 0.4 }
+# Via pads keep the wider enclosure on two opposite sides: across a diffusion column or a
+# ring side (v), along a gate strip (h). Centres go on the grid first, so pads stay symmetric.
+proc grid {value} { expr {round($value * 200.0) / 200.0} }
+
+proc via1 {x y {orient v}} {
+    set x [grid $x]
+    set y [grid $y]
+    square via1 $x $y 0.26
+    if {$orient eq "v"} {
+        set dx 0.13
+        set dy 0.16
+    } else {
+        set dx 0.16
+        set dy 0.13
+    }
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    square metal2 $x $y 0.37
+    square metal3 $x $y 0.37
+    square via2 $x $y 0.28
+}
+proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    square metal3 $x $y 0.38
+    square metal4 $x $y 0.38
+    square via3 $x $y 0.32
+}
+proc m1m3 {x y {orient h}} { via1 $x $y $orient; via2 $x $y; square metal3 [grid $x] [grid $y] 0.4 }
+
+# An unused gate contact gets a larger metal 1 pad for the minimum area rule.
+proc gate_pad {x y side} {
+    if {$side > 0} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.185}]
+    } else {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.185}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+}
 
 proc hwire {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
@@ -93,7 +133,7 @@ proc ring {x1 y1 x2 y2 kind} {
     } else {
         set params {plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_type psub}
     }
-    set params [dict merge $sky130::ruleset $params {full_metal 1 viagl 100 viagr 100 viagt 100 viagb 0}]
+    set params [dict merge $sky130::ruleset $params {full_metal 1 viagl 100 viagr 100 viagt 0 viagb 0}]
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     box values [u $cx] [u $cy] [u $cx] [u $cy]
@@ -161,11 +201,12 @@ proc mos {name type w l nf x0 y0 a b g bulk {b_local ""}} {
 
     if {$nf == 1} {
         m1m3 $cx [expr {$cy + $gate_y}]
+        gate_pad $cx [expr {$cy - $gate_y}] -1
         riser $g $cx [expr {$cy + $gate_y}]
     } else {
         set g0 [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
         set gn [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $pitch}]
-        foreach side {1 -1} {
+        foreach side {1 -1} vertical {up down} {
             hwire metal1 [expr {$g0 - 0.145}] [expr {$gn + 0.145}] [expr {$cy + $side * $gate_y}] 0.23
             m1m3 $g0 [expr {$cy + $side * $gate_y}]
         }
@@ -173,12 +214,13 @@ proc mos {name type w l nf x0 y0 a b g bulk {b_local ""}} {
         riser $g $g0 [expr {$cy - $gate_y}]
     }
 
-    set ring_top [expr {$ry2 - $ring_width / 2.0}]
+    set ring_x [expr {$x0 + $ring_width / 2.0}]
     if {$a eq $bulk} {
-        via1 [expr {$x0 + $ring_width / 2.0}] $ya
+        via1 $ring_x $ya
     } else {
-        m1m3 [expr {$x0 + 0.25}] $ring_top
-        riser $bulk [expr {$x0 + 0.25}] $ring_top
+        set ring_y [expr {$ry2 - 0.6}]
+        m1m3 $ring_x $ring_y v
+        riser $bulk $ring_x $ring_y
     }
     return [expr {$rx2 + 3.0}]
 }
@@ -186,7 +228,7 @@ proc mos {name type w l nf x0 y0 a b g bulk {b_local ""}} {
 # POLY RESISTOR IN ITS OWN RING
 # Top contact rises straight up, bottom contact leaves to the right on metal 2.
 proc res {name device l x0 y0 top bottom} {
-    set params [list l $l nx 1 guard 1 viagl 100 viagr 100 viagt 100]
+    set params [list l $l nx 1 guard 1 viagl 100 viagr 100]
     set bbox [place $name $device $x0 $y0 $params]
     lassign $bbox bx1 by1 bx2 by2
     set cx [expr {($bx1 + $bx2) / 2.0}]
@@ -204,8 +246,9 @@ proc res {name device l x0 y0 top bottom} {
     if {$bottom eq "vss"} {
         via1 $ring_x [expr {$cy - $pad}]
     } else {
-        m1m3 [expr {$bx1 + 0.3}] $ring_top
-        riser vss [expr {$bx1 + 0.3}] $ring_top
+        set ring_y [expr {$by2 - 0.9}]
+        m1m3 [expr {$bx1 + 0.265}] $ring_y v
+        riser vss [expr {$bx1 + 0.265}] $ring_y
     }
     return [expr {$bx2 + 3.0}]
 }
@@ -257,7 +300,7 @@ proc cg_stage {x0 y0} {
     set ya [expr {$cy + $w / 4.0}]
     set yb [expr {$cy - $w / 4.0}]
     set gate_y [expr {$w / 2.0 + 0.275}]
-    set xa [expr {$x0 - 0.9}]
+    set xa [expr {$x0 - 1.3}]
     set xb [expr {$rx2 + 0.9}]
     for {set i 0} {$i <= 15} {incr i} {
         set x [expr {$cx + ($i - 7.5) * $pitch}]
@@ -272,7 +315,7 @@ proc cg_stage {x0 y0} {
 
     set g0 [expr {$cx - 7 * $pitch}]
     set gn [expr {$cx + 7 * $pitch}]
-    foreach side {1 -1} {
+    foreach side {1 -1} vertical {up down} {
         hwire metal1 [expr {$g0 - 0.145}] [expr {$gn + 0.145}] [expr {$cy + $side * $gate_y}] 0.23
         m1m3 $g0 [expr {$cy + $side * $gate_y}]
     }
@@ -285,7 +328,8 @@ proc cg_stage {x0 y0} {
         set c2 [expr {$dx + $pitch / 2.0}]
         via1 $c1 $y
         via1 $c2 $y
-        via1 $dx [expr {$cy + $side * $gate_y}]
+        via1 $dx [expr {$cy + $side * $gate_y}] h
+        gate_pad $dx [expr {$cy - $side * $gate_y}] [expr {-$side}]
         vwire metal2 $dx $y [expr {$cy + $side * ($gate_y + 0.13)}] 0.26
         if {$side < 0} {
             hwire metal2 [expr {$x0 - 0.05}] [expr {$c2 + 0.13}] $y 0.4
@@ -295,8 +339,8 @@ proc cg_stage {x0 y0} {
             via1 [expr {$rx2 - $ring_width / 2.0}] $y
         }
     }
-    m1m3 [expr {$x0 + 0.5}] [expr {$ry2 - $ring_width / 2.0}]
-    riser vss [expr {$x0 + 0.5}] [expr {$ry2 - $ring_width / 2.0}] 0.8
+    m1m3 [expr {$x0 + $ring_width / 2.0}] [expr {$ry2 - 0.6}] v
+    riser vss [expr {$x0 + $ring_width / 2.0}] [expr {$ry2 - 0.6}] 0.8
     return [expr {$rx2 + 3.0}]
 }
 
@@ -347,18 +391,21 @@ proc cs_array {x0 y0} {
         switch $kind {
             dummy {
                 via1 $c2 $y_vss
-                via1 $x [expr {$cy + $gate_y}]
+                via1 $x [expr {$cy + $gate_y}] h
+                gate_pad $x [expr {$cy - $gate_y}] -1
                 vwire metal2 $x $y_vss [expr {$cy + $gate_y + 0.13}] 0.26
             }
             cs {
                 via1 $c2 $y_csd
-                via1 $x [expr {$cy + $gate_y}]
+                via1 $x [expr {$cy + $gate_y}] h
+                gate_pad $x [expr {$cy - $gate_y}] -1
                 set first_cs [expr {min($first_cs, $x)}]
                 set last_cs [expr {max($last_cs, $x)}]
             }
             dio {
                 via1 $c2 $y_vb
-                via1 $x [expr {$cy - $gate_y}]
+                via1 $x [expr {$cy - $gate_y}] h
+                gate_pad $x [expr {$cy + $gate_y}] 1
                 set first_dio [expr {min($first_dio, $x)}]
                 set last_dio [expr {max($last_dio, $x)}]
             }
@@ -384,7 +431,7 @@ proc cs_array {x0 y0} {
     return [expr {$rx2 + 3.0}]
 }
 
-set x [cg_stage $x 0]
+set x [cg_stage [expr {$x + 0.6}] 0]
 set x [res XRsink sky130_fd_pr__res_high_po_5p73 4.54 $x 0 rf_in vss]
 set x [expr {$x + 1.5}]
 set x [cs_array $x 0]
@@ -445,7 +492,7 @@ set upper_y [expr {$y + 2.0}]
 # Rcg sits between the two Rcs halves, so both share one centroid.
 set xb0 [expr {$lower_end + 4.0}]
 set unit_l 6.72
-set bbox [place XRload sky130_fd_pr__res_high_po_0p69 $xb0 $upper_y [list l $unit_l nx 46 guard 1 viagl 100 viagr 100 viagt 100]]
+set bbox [place XRload sky130_fd_pr__res_high_po_0p69 $xb0 $upper_y [list l $unit_l nx 46 guard 1 viagl 100 viagr 100]]
 lassign $bbox ax1 ay1 ax2 ay2
 set acx [expr {($ax1 + $ax2) / 2.0}]
 set acy [expr {($ay1 + $ay2) / 2.0}]
@@ -525,9 +572,9 @@ set upper_end [expr {max($x, $ax2 + 4.0)}]
 # group and come down in the gap before the group's first unit.
 set x [expr {$upper_end + 2.0}]
 foreach {group top bottom size count} {XCcg vg_cg vss 22.5 4 XCc rf_in g_cs 25 4 XCcas cas_g vss 22.6 2} {
-    set x [expr {$x + 1.5}]
+    set x [expr {$x + 2.5}]
     set gap_x $x
-    set x [expr {$x + 1.5}]
+    set x [expr {$x + 2.5}]
     set bar_y [expr {$upper_y + 30.0}]
     set first $x
     foreach unit [lrange {A B C D} 0 [expr {$count - 1}]] {
