@@ -1,6 +1,3 @@
-# LNA of the wake-up receiver front end, drawn on the kit's device generators.
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/wurx_lna.tcl
-
 set out build/layout
 file mkdir $out
 file delete -force $out/wurx_lna.gds
@@ -141,7 +138,6 @@ proc ring {x1 y1 x2 y2 kind} {
 }
 
 set clear 0.8
-set switch_shift 0.0
 set ring_width 0.17
 
 # MOS DEVICE IN ITS OWN RING
@@ -235,7 +231,6 @@ proc res {name device l x0 y0 top bottom} {
     set cy [expr {($by1 + $by2) / 2.0}]
     set pad [expr {$l / 2.0 + 0.9975}]
     set ring_x [expr {$bx2 - 0.265}]
-    set ring_top [expr {$by2 - 0.265}]
     m1m3 $cx [expr {$cy + $pad}]
     riser $top $cx [expr {$cy + $pad}]
     set xb [expr {$bx2 + 0.9}]
@@ -561,7 +556,7 @@ proc leg_jog {net x y} {
     via2 $to $jog_y
     segment $net $to $jog_y $top_y
 }
-set x [expr {[bar_x 29.5] + $::switch_shift}]
+set x [bar_x 29.5]
 foreach {name w nf bit} {XMsw3 5 32 3 XMsw2 5 16 2 XMsw1 5 8 1 XMsw0 5 4 0} {
     set x [mos $name pfet $w 0.15 $nf $x [expr {$ay2 + 4.8}] vdd leg$bit sw$bit vdd leg_jog]
 }
