@@ -42,11 +42,13 @@ XCcgD vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * ib_cs is multiplied by 8 inside the LNA so that the CS diode can have 8 fingers at the CS
 * finger density. A single diode finger moved the CS gain by 0.4 dB rms over mismatch.
 * multiplier, long devices, about 1 % of CS current rms
-XMmir_a ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMmir_b pg_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* 5/1 um fingers keep pg_cs above 0.45 V at ss_cold, so XMmir_b stays saturated
-XMmir_c pg_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMmir_d vb_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+* The mirror carries DC only, so each side is one finger as tall as the bias diode's resistor.
+XMmir_a ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMmir_b pg_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* L = 1 um keeps pg_cs above 0.45 V at ss_cold, so XMmir_b stays saturated
+* 1:8 in equal fingers of 40 um
+XMmir_c pg_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMmir_d vb_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9
 XMmir_off pg_cs en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref_off ib_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 fingers of 5 um at 400 uA against 74 in the CS device
@@ -66,8 +68,9 @@ XCcD rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * 74 fingers of 5 um at 3.8 mA (74:8 to the diode), gm near 54 mS
 XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55.1 pd=391.46 ps=399.92
 * cascode on en_buf cuts the Miller capacitance and stacks the CS off in power-down
-* 24 fingers keep the cascode node pole high, CS phase lag near 6 degrees
-XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* 120 um keeps the cascode node pole high, CS phase lag near 6 degrees
+* Fingers of 10 um: the gate sits on a decoupled DC node, so its poly resistance costs nothing.
+XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XMcas_n cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas_p cas_g en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
@@ -103,7 +106,8 @@ XMt0_nb t0_mid trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 XMt0_pa sw0 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt0_pb sw0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * LSB leg 3.69 kohm, one unit, switch near 5 %
-XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Switches are static, so fingers of 20 um keep the width and the on-resistance in fewer devices.
+XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 XMt1_i trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,7 +117,7 @@ XMt1_nb t1_mid trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 XMt1_pa sw1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt1_pb sw1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 1.84 kohm, two units
-XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
@@ -124,7 +128,7 @@ XMt2_nb t2_mid trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 XMt2_pa sw2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2_pb sw2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 922 ohm, four units
-XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRleg2_2 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
@@ -137,7 +141,7 @@ XMt3_nb t3_mid trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 XMt3_pa sw3 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSB leg 461 ohm, eight units
-XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
+XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRleg3_2 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72

@@ -261,11 +261,11 @@ foreach {name type w l nf a b g bulk} {
     XMst_n   nfet 0.42 0.15 1 vss settle_buf settle_b vss
     XMst_p   pfet 1    0.15 1 vdd settle_buf settle_b vdd
     XMref_off nfet 0.42 0.15 1 vss ib_cs en_b vss
-    XMmir_a  nfet 5    2    4 vss ib_cs ib_cs vss
-    XMmir_b  nfet 5    2    4 vss pg_cs ib_cs vss
-    XMmir_c  pfet 5    1    8 vdd pg_cs pg_cs vdd
+    XMmir_a  nfet 20   2    1 vss ib_cs ib_cs vss
+    XMmir_b  nfet 20   2    1 vss pg_cs ib_cs vss
+    XMmir_c  pfet 40   1    1 vdd pg_cs pg_cs vdd
     XMmir_off pfet 1   0.35 1 vdd pg_cs en_buf vdd
-    XMmir_d  pfet 5    1   64 vdd vb_cs pg_cs vdd
+    XMmir_d  pfet 40   1    8 vdd vb_cs pg_cs vdd
     XMdio_off nfet 0.42 0.15 1 vss vb_cs en_b vss
     XMgb_short nfet 0.42 0.15 1 g_cs vb_cs settle_buf vss
 } {
@@ -432,7 +432,7 @@ set x [expr {$x + 1.5}]
 set x [cs_array $x 0]
 
 foreach {name type w l nf a b g bulk} {
-    XMcas    nfet 5    0.15 24 cs_d out_cs cas_g vss
+    XMcas    nfet 10   0.15 12 cs_d out_cs cas_g vss
     XMcas_n  nfet 1    0.15 1 vss cas_g en_b vss
     XMcas_p  pfet 4    0.15 1 vdd cas_g en_b vdd
 } {
@@ -554,10 +554,12 @@ proc leg_jog {net x y} {
     set to [dict get $leg_x $net]
     hwire metal2 [expr {min($x, $to) - 0.2}] [expr {max($x, $to) + 0.2}] $jog_y 0.4
     via2 $to $jog_y
+    # A short jog would leave a metal 3 notch between its two segments.
+    if {abs($x - $to) < 1.5} { hwire metal3 [expr {min($x, $to)}] [expr {max($x, $to)}] $jog_y 0.5 }
     segment $net $to $jog_y $top_y
 }
-set x [bar_x 29.5]
-foreach {name w nf bit} {XMsw3 5 32 3 XMsw2 5 16 2 XMsw1 5 8 1 XMsw0 5 4 0} {
+set x [expr {[bar_x 29.5] - 3.0}]
+foreach {name w nf bit} {XMsw3 20 8 3 XMsw2 20 4 2 XMsw1 20 2 1 XMsw0 20 1 0} {
     set x [mos $name pfet $w 0.15 $nf $x [expr {$ay2 + 4.8}] vdd leg$bit sw$bit vdd leg_jog]
 }
 set upper_end [expr {max($x, $ax2 + 4.0)}]
