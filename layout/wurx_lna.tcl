@@ -117,6 +117,8 @@ proc segment {net x y1 y2 {width 0.5}} {
     vwire metal3 $x $y1 $y2 $width
 }
 
+proc net_of {name} { lindex [split $name @] 0 }
+
 proc track_y {net} {
     global tracks
     if {![dict exists $tracks $net]} { fail "no track for $net" }
@@ -455,22 +457,22 @@ set lower_end $x
 
 
 # CHANNEL
-# Ground at the bottom and the supply at the top, wide; then the rest in order of appearance.
+# The upper row sits over the lower one, so its risers come down across the channel. The
+# lower row reaches ground and supply at the bottom and the upper row its own pair at the
+# top (vss@top, vdd@top), joined at both ends. Nets that only the lower row reaches go low
+# in order of appearance, then the nets of the upper row.
 select top cell
 set lower_top [expr {[lindex [select bbox] 3] / 200.0}]
 select clear
-set power_nets {vss vdd}
+set power_nets {vss vdd vss@top vdd@top}
 set wide_nets {rf_in out_cg out_cs cs_d}
-set order {vss}
+set upper_nets {vb_cs cs_d vg_cg rf_in out_cg out_cs cas_g sw3 sw2 sw1 sw0 g_cs}
+set order {vss vdd}
 foreach item $risers {
     set net [lindex $item 0]
-    if {[lsearch $order $net] < 0 && $net ne "vdd"} { lappend order $net }
+    if {[lsearch $order $net] < 0 && [lsearch $upper_nets $net] < 0 && $net ne "vdd"} { lappend order $net }
 }
-set later_nets {vb_cs sw0 sw1 sw2 sw3}
-foreach net $later_nets {
-    if {[lsearch $order $net] < 0} { lappend order $net }
-}
-lappend order vdd
+lappend order {*}$upper_nets vdd@top vss@top
 set y [expr {$lower_top + 2.0}]
 set track_width {}
 foreach net $order {
@@ -482,10 +484,43 @@ foreach net $order {
 }
 set upper_y [expr {$y + 2.0}]
 
-# UPPER ROW: LOAD ARRAY AND TRIM SWITCHES
+# DECOUPLING AND COUPLING CAPACITORS
+# Bottom plates rise down from their lower edge; top plates join on a metal 4 bar above the
+# group and come down in the gap before the group's first unit.
+proc cap_group {group top bottom size count x} {
+    global upper_y
+    set x [expr {$x + 2.5}]
+    set gap_x $x
+    set x [expr {$x + 2.5}]
+    set bar_y [expr {$upper_y + 30.0}]
+    foreach unit [lrange {A B C D} 0 [expr {$count - 1}]] {
+        set cbox [place $group$unit sky130_fd_pr__cap_mim_m3_1 $x $upper_y [list w $size l $size]]
+        lassign $cbox cx1 cy1 cx2 cy2
+        set plate_x [expr {$cx1 + 0.4 + $size / 2.0}]
+        vwire metal4 $plate_x [expr {($cy1 + $cy2) / 2.0}] [expr {$bar_y + 0.5}] 1.0
+        riser $bottom [expr {($cx1 + $cx2) / 2.0 - 3.0}] [expr {$cy1 + 0.2}] 0.8
+        set x [expr {$cx2 + 3.0}]
+    }
+    hwire metal4 [expr {$gap_x - 0.5}] [expr {$x - 3.0}] $bar_y 1.0
+    via3 $gap_x $bar_y
+    vwire metal3 $gap_x $upper_y $bar_y 0.8
+    riser $top $gap_x $upper_y 0.8
+    return $x
+}
+
+# UPPER ROW
+# CG gate decoupling over the bias devices, the coupling capacitors over the CG and CS stages,
+# then the load array with its switches and the cascode gate decoupling.
+set cap_x 0.0
+set array_gap 6.0
+set switch_shift -2.5
+set x [cap_group XCcg vg_cg vss@top 22.5 4 $cap_x]
+set x [cap_group XCc rf_in g_cs 25 4 $x]
+
+# LOAD ARRAY AND TRIM SWITCHES
 # 46 units in one array: dummy, Rcs 10, Rcg 9, Rcs 10, leg3 8, leg2 4, leg1 2, leg0 1, dummy.
 # Rcg sits between the two Rcs halves, so both share one centroid.
-set xb0 [expr {$lower_end + 4.0}]
+set xb0 [expr {$x + $array_gap}]
 set unit_l 6.72
 set bbox [place XRload sky130_fd_pr__res_high_po_0p69 $xb0 $upper_y [list l $unit_l nx 46 guard 1 viagl 100 viagr 100]]
 lassign $bbox ax1 ay1 ax2 ay2
@@ -517,7 +552,7 @@ foreach k {0 45} side {1 -1} {
     }
 }
 via2 [bar_x 0] $y_cg
-riser vss [bar_x 0] $y_cg 0.8
+riser vss@top [bar_x 0] $y_cg 0.8
 
 for {set k 1} {$k <= 44} {incr k} {
     set role [lindex $roles $k]
@@ -541,7 +576,7 @@ via2 [bar_x 15] $y_cg
 riser out_cg [bar_x 15] $y_cg 0.8
 foreach k {10.5 19.5} {
     via2 [bar_x $k] $top_y
-    riser vdd [bar_x $k] $top_y 0.8
+    riser vdd@top [bar_x $k] $top_y 0.8
 }
 
 # The switches sit over the legs in a row above the array. Each drain comes down beside
@@ -558,34 +593,23 @@ proc leg_jog {net x y} {
     if {abs($x - $to) < 1.5} { hwire metal3 [expr {min($x, $to)}] [expr {max($x, $to)}] $jog_y 0.5 }
     segment $net $to $jog_y $top_y
 }
-set x [expr {[bar_x 29.5] - 3.0}]
+set x [expr {[bar_x 29.5] + $switch_shift}]
 foreach {name w nf bit} {XMsw3 20 8 3 XMsw2 20 4 2 XMsw1 20 2 1 XMsw0 20 1 0} {
-    set x [mos $name pfet $w 0.15 $nf $x [expr {$ay2 + 4.8}] vdd leg$bit sw$bit vdd leg_jog]
+    set x [mos $name pfet $w 0.15 $nf $x [expr {$ay2 + 4.8}] vdd@top leg$bit sw$bit vdd@top leg_jog]
 }
 set upper_end [expr {max($x, $ax2 + 4.0)}]
 
-# DECOUPLING AND COUPLING CAPACITORS
-# Bottom plates rise down from their lower edge; top plates join on a metal 4 bar above the
-# group and come down in the gap before the group's first unit.
-set x [expr {$upper_end + 2.0}]
-foreach {group top bottom size count} {XCcg vg_cg vss 22.5 4 XCc rf_in g_cs 25 4 XCcas cas_g vss 22.6 2} {
-    set x [expr {$x + 2.5}]
-    set gap_x $x
-    set x [expr {$x + 2.5}]
-    set bar_y [expr {$upper_y + 30.0}]
-    set first $x
-    foreach unit [lrange {A B C D} 0 [expr {$count - 1}]] {
-        set cbox [place $group$unit sky130_fd_pr__cap_mim_m3_1 $x $upper_y [list w $size l $size]]
-        lassign $cbox cx1 cy1 cx2 cy2
-        set plate_x [expr {$cx1 + 0.4 + $size / 2.0}]
-        vwire metal4 $plate_x [expr {($cy1 + $cy2) / 2.0}] [expr {$bar_y + 0.5}] 1.0
-        riser $bottom [expr {($cx1 + $cx2) / 2.0 - 3.0}] [expr {$cy1 + 0.2}] 0.8
-        set x [expr {$cx2 + 3.0}]
+set x [cap_group XCcas cas_g vss@top 22.6 2 $upper_end]
+
+# POWER JOINS
+# Each pair of power tracks meets on risers beyond both ends of the rows.
+set right 0
+foreach item $risers { set right [expr {max($right, [lindex $item 1])}] }
+foreach net {vss vdd} x [list -1.0 -2.5] {
+    foreach join_x [list $x [expr {$right - $x + 0.5}]] {
+        riser $net $join_x [track_y $net@top] 0.8
+        riser $net@top $join_x [track_y $net] 0.8
     }
-    hwire metal4 [expr {$gap_x - 0.5}] [expr {$x - 3.0}] $bar_y 1.0
-    via3 $gap_x $bar_y
-    vwire metal3 $gap_x $upper_y $bar_y 0.8
-    riser $top $gap_x $upper_y 0.8
 }
 
 # RISER CHECK
@@ -602,7 +626,7 @@ foreach one $spans {
     lassign $one net1 x1 lo1 hi1 w1
     foreach two $spans {
         lassign $two net2 x2 lo2 hi2 w2
-        if {$net1 eq $net2 || $x1 > $x2} continue
+        if {[net_of $net1] eq [net_of $net2] || $x1 > $x2} continue
         if {abs($x1 - $x2) < ($w1 + $w2) / 2.0 + 0.35 && $lo1 < $hi2 + 0.5 && $lo2 < $hi1 + 0.5} {
             puts stderr "riser clash: $net1 at $x1 and $net2 at $x2"
             incr clashes
