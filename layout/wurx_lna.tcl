@@ -208,7 +208,7 @@ proc mos {name type w l nf x0 y0 a b g bulk {b_local ""}} {
             hwire metal1 [expr {$g0 - 0.145}] [expr {$gn + 0.145}] [expr {$cy + $side * $gate_y}] 0.23
             m1m3 $g0 [expr {$cy + $side * $gate_y}]
         }
-        vwire metal3 $g0 [expr {$cy - $gate_y}] [expr {$cy + $gate_y}] 0.4
+        segment $g $g0 [expr {$cy - $gate_y}] [expr {$cy + $gate_y}] 0.4
         riser $g $g0 [expr {$cy - $gate_y}]
     }
 
@@ -316,7 +316,7 @@ proc cg_stage {x0 y0} {
         hwire metal1 [expr {$g0 - 0.145}] [expr {$gn + 0.145}] [expr {$cy + $side * $gate_y}] 0.23
         m1m3 $g0 [expr {$cy + $side * $gate_y}]
     }
-    vwire metal3 $g0 [expr {$cy - $gate_y}] [expr {$cy + $gate_y}] 0.4
+    segment vg_cg $g0 [expr {$cy - $gate_y}] [expr {$cy + $gate_y}] 0.4
     riser vg_cg $g0 [expr {$cy - $gate_y}]
 
     foreach {box y side} [list $left $yb -1 $right $ya 1] {
@@ -460,7 +460,8 @@ set lower_end $x
 # The upper row sits over the lower one, so its risers come down across the channel. The
 # lower row reaches ground and supply at the bottom and the upper row its own pair at the
 # top (vss@top, vdd@top), joined at both ends. Nets that only the lower row reaches go low
-# in order of appearance, then the nets of the upper row.
+# in order of appearance, then the nets of the upper row. The channel starts just above the
+# short devices and runs on metal 4 over the tall ones, whose metal 3 the riser check sees.
 select top cell
 set lower_top [expr {[lindex [select bbox] 3] / 200.0}]
 select clear
@@ -473,7 +474,8 @@ foreach item $risers {
     if {[lsearch $order $net] < 0 && [lsearch $upper_nets $net] < 0 && $net ne "vdd"} { lappend order $net }
 }
 lappend order {*}$upper_nets vdd@top vss@top
-set y [expr {$lower_top + 2.0}]
+set channel_y 10.0
+set y $channel_y
 set track_width {}
 foreach net $order {
     set width [expr {[lsearch $power_nets $net] >= 0 ? 2.0 : ([lsearch $wide_nets $net] >= 0 ? 0.8 : 0.5)}]
@@ -482,7 +484,7 @@ foreach net $order {
     dict set track_width $net $width
     set y [expr {$y + $width / 2.0 + 0.5}]
 }
-set upper_y [expr {$y + 2.0}]
+set upper_y [expr {max($y, $lower_top) + 2.0}]
 
 # DECOUPLING AND COUPLING CAPACITORS
 # Bottom plates rise down from their lower edge; top plates join on a metal 4 bar above the
