@@ -515,7 +515,8 @@ proc cap_group {group top bottom size count x} {
 # then the load array with its switches and the cascode gate decoupling.
 set cap_x 0.0
 set array_gap 6.0
-set switch_shift -2.5
+set switch_gap 4.0
+set switch_drop -6.8
 set x [cap_group XCcg vg_cg vss@top 22.5 4 $cap_x]
 set x [cap_group XCc rf_in g_cs 25 4 $x]
 
@@ -581,8 +582,10 @@ foreach k {10.5 19.5} {
     riser vdd@top [bar_x $k] $top_y 0.8
 }
 
-# The switches sit over the legs in a row above the array. Each drain comes down beside
-# its switch and runs on its own metal 2 jog to the strap of its leg.
+# The switches stand in a row right of the array, the MSB next to its leg. Each drain runs on
+# its own metal 2 jog just above the array to the strap of its leg. The jogs pass through the
+# switches between their source and drain straps, so the LSB switch, whose single strap sits
+# at its centre, goes last.
 proc leg_jog {net x y} {
     global leg_x ay2 top_y
     set jog_y [expr {$ay2 + 0.8 + 0.9 * [string index $net end]}]
@@ -595,9 +598,9 @@ proc leg_jog {net x y} {
     if {abs($x - $to) < 1.5} { hwire metal3 [expr {min($x, $to)}] [expr {max($x, $to)}] $jog_y 0.5 }
     segment $net $to $jog_y $top_y
 }
-set x [expr {[bar_x 29.5] + $switch_shift}]
+set x [expr {$ax2 + $switch_gap}]
 foreach {name w nf bit} {XMsw3 20 8 3 XMsw2 20 4 2 XMsw1 20 2 1 XMsw0 20 1 0} {
-    set x [mos $name pfet $w 0.15 $nf $x [expr {$ay2 + 4.8}] vdd@top leg$bit sw$bit vdd@top leg_jog]
+    set x [mos $name pfet $w 0.15 $nf $x [expr {$ay2 + $switch_drop}] vdd@top leg$bit sw$bit vdd@top leg_jog]
 }
 set upper_end [expr {max($x, $ax2 + 4.0)}]
 
