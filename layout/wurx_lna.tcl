@@ -460,8 +460,8 @@ set lower_end $x
 # The upper row sits over the lower one, so its risers come down across the channel. The
 # lower row reaches ground and supply at the bottom and the upper row its own pair at the
 # top (vss@top, vdd@top), joined at both ends. Nets that only the lower row reaches go low
-# in order of appearance, then the nets of the upper row. The channel starts just above the
-# short devices and runs on metal 4 over the tall ones, whose metal 3 the riser check sees.
+# in order of appearance, then the nets of the upper row. The channel runs on metal 4 over
+# the lower row itself, whose metal 3 pieces are all in the riser check.
 select top cell
 set lower_top [expr {[lindex [select bbox] 3] / 200.0}]
 select clear
@@ -474,7 +474,7 @@ foreach item $risers {
     if {[lsearch $order $net] < 0 && [lsearch $upper_nets $net] < 0 && $net ne "vdd"} { lappend order $net }
 }
 lappend order {*}$upper_nets vdd@top vss@top
-set channel_y 10.0
+set channel_y 4.0
 set y $channel_y
 set track_width {}
 foreach net $order {
