@@ -41,7 +41,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(PNG, 2400, 360)
+    view.save_image(PNG, 2400, 500)
 
 
 if __name__ == "__main__":

@@ -453,14 +453,12 @@ foreach bit {0 1 2 3} {
         set x [mos $name $type $w $l 1 $x 0 $a $b $g $bulk]
     }
 }
-set lower_end $x
-
 
 # CHANNEL
 # The upper row sits over the lower one, so its risers come down across the channel. The
 # lower row reaches ground and supply at the bottom and the upper row its own pair at the
 # top (vss@top, vdd@top), joined at both ends. Nets that only the lower row reaches go low
-# in order of appearance, then the nets of the upper row. The channel runs on metal 4 over
+# in order of appearance, then the CS path and the nets of the upper row. The channel runs on metal 4 over
 # the lower row itself, whose metal 3 pieces are all in the riser check.
 select top cell
 set lower_top [expr {[lindex [select bbox] 3] / 200.0}]
@@ -610,8 +608,8 @@ set x [cap_group XCcas cas_g vss@top 22.6 2 $upper_end]
 # Each pair of power tracks meets on risers beyond both ends of the rows.
 set right 0
 foreach item $risers { set right [expr {max($right, [lindex $item 1])}] }
-foreach net {vss vdd} x [list -1.0 -2.5] {
-    foreach join_x [list $x [expr {$right - $x + 0.5}]] {
+foreach net {vss vdd} offset {1.0 2.5} {
+    foreach join_x [list [expr {-$offset}] [expr {$right + $offset + 0.5}]] {
         riser $net $join_x [track_y $net@top] 0.8
         riser $net@top $join_x [track_y $net] 0.8
     }
