@@ -42,7 +42,7 @@ XCcgD vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * ib_cs is multiplied by 8 inside the LNA so that the CS diode can have 8 fingers at the CS
 * finger density. A single diode finger moved the CS gain by 0.4 dB rms over mismatch.
 * multiplier, long devices, about 1 % of CS current rms
-* The mirror carries DC only, so each side is one finger as tall as the bias diode's resistor.
+* The mirror carries DC only, so it is drawn in a few tall fingers.
 XMmir_a ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMmir_b pg_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * L = 1 um keeps pg_cs above 0.45 V at ss_cold, so XMmir_b stays saturated
