@@ -13,11 +13,11 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # the main job: conversion gain of the whole macro at tt
-typical: setup
+typical: setup layout
 	signoff sim $(CONFIG) conv_gain --corner tt
 
 # one bench at one corner, e.g. make sim BENCH=s11 CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup
@@ -36,7 +36,7 @@ layout:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
