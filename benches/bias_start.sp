@@ -19,15 +19,16 @@ xbias_r iref_r en_r vg_cg_r ib_cs_r ib_fvf_p_r ib_fvf_n_r ib_tia_r vcm_r settle_
 .include benches/fixture.spice
 .subckt bias_load vg_cg ib_cs ib_fvf_p ib_fvf_n ib_tia vcm settle vdd en
 
-* The real blocks, wired as in the top, with an ammeter in each bias line. The RF
-* source is quiet and the LO pins sit in one phase, so nothing toggles.
+* The real blocks, wired as in the top, with an ammeter in each bias line and in the LNA's
+* supply. The RF source is quiet and the LO pins sit in one phase, so nothing toggles.
 Vm_cs ib_cs cs 0
+Vm_lna vdd lna_vdd 0
 Vm_fp fp ib_fvf_p 0
 Vm_fn fn ib_fvf_n 0
 Vm_tia tia ib_tia 0
 
 xsource 0 port rf_in 0 wurx_rf_source
-xlna rf_in out_cg out_cs vg_cg cs 0 0 0 vdd en settle vdd 0 wurx_lna
+xlna rf_in out_cg out_cs vg_cg cs 0 0 0 vdd en settle lna_vdd 0 wurx_lna
 xfvf_cg out_cg i_p cg_loop cg_loop fp 0 en settle vdd 0 wurx_fvf
 xfvf_cs out_cs i_n cs_loop cs_loop fn 0 en settle vdd 0 wurx_fvf
 Rlo_p lo_p 0 50
@@ -46,7 +47,7 @@ xload_r vg_cg_r ib_cs_r ib_fvf_p_r ib_fvf_n_r ib_tia_r vcm_r settle_r vdd_r en_r
 
 .control
 save v(vdd_e) v(vg_cg_e) v(vg_cg_r) v(vcm_e) v(vcm_r) v(settle_e) v(settle_r)
-+ i(v.xload_e.vm_cs) i(v.xload_e.vm_fp) i(v.xload_e.vm_fn) i(v.xload_e.vm_tia) @m.xload_e.xlna.xmcg.msky130_fd_pr__nfet_01v8[id]
++ i(v.xload_e.vm_cs) i(v.xload_e.vm_fp) i(v.xload_e.vm_fn) i(v.xload_e.vm_tia) i(v.xload_e.vm_lna)
 + i(v.xload_r.vm_cs) i(v.xload_r.vm_fp) i(v.xload_r.vm_fn) i(v.xload_r.vm_tia)
 tran 2n 14u 0 5n
 
@@ -100,14 +101,14 @@ meas tran i_cs avg i(v.xload_e.vm_cs) from=13.5u to=14u
 meas tran i_fvf_p avg i(v.xload_e.vm_fp) from=13.5u to=14u
 meas tran i_fvf_n avg i(v.xload_e.vm_fn) from=13.5u to=14u
 meas tran i_tia avg i(v.xload_e.vm_tia) from=13.5u to=14u
-meas tran i_cg avg @m.xload_e.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] from=13.5u to=14u
+meas tran i_lna avg i(v.xload_e.vm_lna) from=13.5u to=14u
 let vcm_v = vcm_avg
 let vg_cg_v = vg_cg_avg
 let ib_cs_ua = i_cs * 1e6
 let ib_fvf_p_ua = i_fvf_p * 1e6
 let ib_fvf_n_ua = i_fvf_n * 1e6
 let ib_tia_ua = i_tia * 1e6
-let i_cg_ma = i_cg * 1e3
+let i_lna_ma = i_lna * 1e3
 
 echo t_start_us = $&t_start_e
 echo t_start_us = $&t_start_r
@@ -119,6 +120,6 @@ echo ib_cs_ua = $&ib_cs_ua
 echo ib_fvf_p_ua = $&ib_fvf_p_ua
 echo ib_fvf_n_ua = $&ib_fvf_n_ua
 echo ib_tia_ua = $&ib_tia_ua
-echo i_cg_ma = $&i_cg_ma
+echo i_lna_ma = $&i_lna_ma
 .endc
 .end

@@ -7,19 +7,16 @@ vrf_emf emf 0 dc 0 ac 2
 
 .control
 * OPERATING POINT
+* The LNA is read at its nets and from its own supply, because an extracted LNA has renumbered devices.
 op
 let vdd_level = v(vdd_rf)
 set vdd_level = "$&vdd_level"
 let i_lna_ma = -1000*@vrf[i]
-let i_cg_ma = 1000*@m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id]
-let i_cs_ma = 1000*@m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
 let i_fvf_ma = 1000*(@m.xfe.xfvf_cg.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xfe.xfvf_cs.xm1.msky130_fd_pr__nfet_01v8[id])
 let v_rf_in = v(rf_in)
 let v_out_cg = v(xfe.out_cg)
 let v_out_cs = v(xfe.out_cs)
 echo "i_lna_ma = $&i_lna_ma"
-echo "i_cg_ma = $&i_cg_ma"
-echo "i_cs_ma = $&i_cs_ma"
 echo "i_fvf_ma = $&i_fvf_ma"
 echo "v_rf_in_v = $&v_rf_in"
 echo "v_out_cg_v = $&v_out_cg"

@@ -15,6 +15,7 @@ from wurx.noise import (  # noqa: E402
     dsb_noise_factor,
     figure_db,
     group_densities,
+    lna_groups,
     read_noise_raw,
     source_noise,
 )
@@ -32,17 +33,20 @@ SOURCE_OHMS = 50.0
 BASEBAND = ("xfe.xfvf_cg.xr1.", "xfe.xfvf_cs.xr1.", "xfe.xmixer.", "xfe.xtia.", "xfe.xlobuf.", "xload.")
 
 # Instance-path prefixes at the R1 inputs, first match wins. The followers take in the bias
-# block and the bench reference. Everything not listed is the rest of the LNA, with the bond
-# wire loss and the harness's control resistors.
-RF_GROUPS = [
-    ("source", ("xsource.rsource",)),
+# block and the bench reference. The LNA is split into its CG, CS and sink devices and the
+# rest of it where they can be named, and is one group where they cannot (extracted). Everything
+# not listed is the bond wire loss and the harness's control resistors.
+LNA = "xfe.xlna."
+LNA_PARTS = [
     ("cg", ("xfe.xlna.xmcg.",)),
     ("cs", ("xfe.xlna.xmcs.",)),
     ("sink", ("xfe.xlna.xrsink.",)),
+]
+AFTER_LNA = [
     ("baseband", BASEBAND),
     ("followers", ("xfe.xfvf_cg.", "xfe.xfvf_cs.", "xfe.xbias.", "xref.")),
 ]
-LNA_REST = "lna_rest"
+OTHER = "other"
 
 SPICE_ERROR = re.compile(
     r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -109,7 +113,8 @@ def main():
         raise DataError(f"nf_rf.raw holds {frequency}, not the odd harmonics of {LO_FREQUENCY:g} Hz")
     devices = device_densities(vectors)
     check_source(vectors, devices)
-    grouped = group_densities(devices, RF_GROUPS, LNA_REST)
+    lna = lna_groups(devices, LNA, LNA_PARTS)
+    grouped = group_densities(devices, [("source", ("xsource.rsource",))] + lna + AFTER_LNA, OTHER)
     grouped.pop("baseband")
     rf_parts = {name: dict(zip(harmonics, density)) for name, density in grouped.items()}
 
@@ -137,7 +142,10 @@ def main():
     print(f"folding_factor = {result['folding']:.4f}")
     print(f"lna_nf_db = {figure_db(lna_factor):.4f}")
     print(f"baseband_gain = {baseband_gain:.4f}")
-    for name in ("source", "cg", "cs", "sink", LNA_REST, "followers", "folded", "backend"):
+    if len(lna) == 1:
+        print("note: the LNA's devices cannot be named (extracted), so its noise is one group")
+    print(f"f_lna = {sum(shares[name] for name, _ in lna):.4f}")
+    for name in ["source"] + [name for name, _ in lna if len(lna) > 1] + ["followers", OTHER, "folded", "backend"]:
         print(f"f_{name} = {shares[name]:.4f}")
 
 

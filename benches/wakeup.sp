@@ -16,16 +16,19 @@ skick_n vdd_bb bb_n kick 0 kick_switch
 .model kick_switch sw vt=0.9 vh=0 ron=100 roff=1e12
 
 .control
-save v(bb_p) v(bb_n) v(xfe.vcm)
-+ @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
+* The LNA's branches are watched as the drops across its loads (Rcg, and Rcs at code 8), which
+* settle exactly as the currents through them and keep their net names in the extracted LNA.
+save v(bb_p) v(bb_n) v(xfe.vcm) v(vdd_rf) v(xfe.out_cg) v(xfe.out_cs)
 + @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
 
 tran 10p 1.5u 0 20p
+let lna_cg = v(vdd_rf) - v(xfe.out_cg)
+let lna_cs = v(vdd_rf) - v(xfe.out_cs)
 wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm)
-+ @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
++ lna_cg lna_cs
 + @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
@@ -34,8 +37,10 @@ wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm)
 alterparam wake = 1
 reset
 tran 10p 3u 0 20p
+let lna_cg = v(vdd_rf) - v(xfe.out_cg)
+let lna_cs = v(vdd_rf) - v(xfe.out_cs)
 wrdata wakeup.dat v(bb_p) v(bb_n) v(xfe.vcm)
-+ @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
++ lna_cg lna_cs
 + @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]

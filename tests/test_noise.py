@@ -9,6 +9,7 @@ from wurx.noise import (
     figure_db,
     folding_weight,
     group_densities,
+    lna_groups,
     read_noise_raw,
     source_noise,
 )
@@ -180,3 +181,68 @@ def test_missing_or_garbled_raw_fails(tmp_path):
     cut.write_text(cut.read_text().split("Values:")[0])
     with pytest.raises(DataError):
         read_noise_raw(cut)
+
+
+# LNA GROUPS
+
+LNA_PARTS = [("cg", ("xfe.xlna.xmcg.",)), ("cs", ("xfe.xlna.xmcs.",)), ("sink", ("xfe.xlna.xrsink.",))]
+SCHEMATIC = {
+    "xsource.rsource": 1.0,
+    "xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8": 2.0,
+    "xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8": 4.0,
+    "xfe.xlna.xrsink.rbody": 8.0,
+    "xfe.xlna.xrcg.rbody": 16.0,
+    "xfe.xlna.xmcas.msky130_fd_pr__nfet_01v8": 32.0,
+    "xfe.xtia.xm1.msky130_fd_pr__pfet_01v8_lvt": 64.0,
+    "xsource.rbond": 128.0,
+}
+EXTRACTED = {
+    "xsource.rsource": 1.0,
+    "xfe.xlna.x7.msky130_fd_pr__nfet_01v8": 2.0,
+    "xfe.xlna.x12.msky130_fd_pr__nfet_01v8": 4.0,
+    "xfe.xlna.x3.rbody": 8.0,
+    "xfe.xlna.x0.rbody": 16.0,
+    "xfe.xlna.x31.msky130_fd_pr__nfet_01v8": 32.0,
+    "xfe.xtia.xm1.msky130_fd_pr__pfet_01v8_lvt": 64.0,
+    "xsource.rbond": 128.0,
+}
+
+
+def grouped(devices):
+    """Groups and their densities at the first of two points, the second being twice the first."""
+    arrays = {name: np.array([value, 2 * value]) for name, value in devices.items()}
+    lna = lna_groups(arrays, "xfe.xlna.", LNA_PARTS)
+    sums = group_densities(arrays, [("source", ("xsource.rsource",))] + lna + [("tia", ("xfe.xtia.",))], "other")
+    assert all(value[1] == 2 * value[0] for value in sums.values())
+    return lna, {name: value[0] for name, value in sums.items()}
+
+
+def test_named_lna_keeps_its_breakdown():
+    lna, sums = grouped(SCHEMATIC)
+    assert [name for name, _ in lna] == ["cg", "cs", "sink", "lna_rest"]
+    assert (sums["cg"], sums["cs"], sums["sink"], sums["lna_rest"]) == (2.0, 4.0, 8.0, 48.0)
+    assert (sums["source"], sums["tia"], sums["other"]) == (1.0, 64.0, 128.0)
+
+
+def test_extracted_lna_is_one_group():
+    lna, sums = grouped(EXTRACTED)
+    assert lna == [("lna", ("xfe.xlna.",))]
+    assert sums["lna"] == 62.0
+    assert (sums["source"], sums["tia"], sums["other"]) == (1.0, 64.0, 128.0)
+    assert "cg" not in sums
+
+
+def test_both_namings_give_the_same_lna_total():
+    named, named_sums = grouped(SCHEMATIC)
+    _, extracted_sums = grouped(EXTRACTED)
+    assert sum(named_sums[name] for name, _ in named) == extracted_sums["lna"]
+
+
+def test_partly_named_or_missing_lna_fails():
+    partial = dict(EXTRACTED)
+    partial["xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8"] = 4.0
+    with pytest.raises(DataError, match="cs"):
+        lna_groups(partial, "xfe.xlna.", LNA_PARTS)
+    without = {name: value for name, value in SCHEMATIC.items() if not name.startswith("xfe.xlna.")}
+    with pytest.raises(DataError):
+        lna_groups(without, "xfe.xlna.", LNA_PARTS)

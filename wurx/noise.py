@@ -117,6 +117,25 @@ def group_densities(devices, groups, rest):
     return sums
 
 
+def lna_groups(devices, prefix, parts, rest="lna_rest"):
+    """Noise groups of the LNA under `prefix`: its named parts and the rest of it, or one group.
+
+    An extracted LNA has renumbered devices, so where none of the named parts
+    is found the whole LNA is one group, "lna". Some parts found and others
+    not means a renamed instance, which fails.
+    """
+    inside = [device for device in devices if device.startswith(prefix)]
+    if not inside:
+        raise DataError(f"no device under {prefix}")
+    found = [name for name, prefixes in parts if any(device.startswith(prefixes) for device in inside)]
+    if len(found) == len(parts):
+        return list(parts) + [(rest, (prefix,))]
+    if not found:
+        return [("lna", (prefix,))]
+    missing = [name for name, _ in parts if name not in found]
+    raise DataError(f"the LNA has its {', '.join(found)} devices but not {', '.join(missing)}")
+
+
 def dsb_noise_factor(rf_parts, baseband_output, baseband_gain, source="source"):
     """Noise factor, folding factor and each share of the noise factor.
 

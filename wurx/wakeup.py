@@ -4,7 +4,7 @@ Usage: python3 -m wurx.wakeup REFERENCE WAKE EDGE NAME [NAME ...]
 
 REFERENCE and WAKE are ngspice wrdata files of the same vectors, named in
 order by NAME; bb_p, bb_n and vcm are voltages and every other name is a
-bias current. REFERENCE starts at the enabled operating point with the LO
+bias current, or the drop across a fixed resistor that carries one. REFERENCE starts at the enabled operating point with the LO
 running and gives the final values (mean of its last 0.5 us, refused if it
 drifts by more than 0.5 %). WAKE starts in power-down with en rising at EDGE
 seconds. Currents are averaged over four LO periods before they are judged,
