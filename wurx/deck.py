@@ -15,6 +15,13 @@ from wurx.spicedata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+FAILURE = re.compile(
+    r"\berror\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|"
+    r"undefined parameter|too (few|many) parameters|unknown subckt",
+    re.IGNORECASE,
+)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+MAX_LINES = 100000
 
 
 def expand(text, root=ROOT, depth=0):
@@ -63,9 +70,95 @@ def run(deck, name, folder=None):
     if result.returncode != 0:
         raise DataError(f"ngspice failed on {deck_path} (exit {result.returncode})")
     for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "warning" not in line.lower():
+        if FAILURE.search(line) and "warning" not in line.lower():
             raise DataError(f"ngspice reported an error on {deck_path}: {line.strip()}")
     return output
+
+
+class Session:
+    """One ngspice run that takes further commands after its deck's own control section.
+
+    The run keeps its mismatch draw from the first command to the last, so a
+    procedure can choose what to simulate next from what it has read. Any
+    error line fails, and the whole exchange is kept in NAME.log.
+    """
+
+    def __init__(self, deck, name, folder=None):
+        folder = Path(folder or environment("SIGNOFF_DIR"))
+        self.deck_path = folder / f"{name}.sp"
+        self.deck_path.write_text(deck)
+        self.log = (folder / f"{name}.log").open("w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck_path.name],
+            cwd=folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        try:
+            self.opening = self.command("")
+        except DataError:
+            self._abort()
+            raise
+
+    def _until(self, marker):
+        lines = []
+        for _ in range(MAX_LINES):
+            line = self.process.stdout.readline()
+            if not line:
+                raise DataError(f"ngspice ended before {marker!r} on {self.deck_path}")
+            self.log.write(line)
+            text = PROMPT.sub("", line.strip())
+            if FAILURE.search(text) and "warning" not in text.lower():
+                raise DataError(f"ngspice reported an error on {self.deck_path}: {text}")
+            if line.strip() == marker:
+                return "\n".join(lines) + "\n"
+            lines.append(text)
+        raise DataError(f"no {marker!r} in {MAX_LINES} lines from {self.deck_path}")
+
+    def command(self, text):
+        """Run control lines and return what they printed."""
+        self.count += 1
+        marker = f"session_done_{self.count}"
+        try:
+            self.process.stdin.write(f"{text.strip()}\necho {marker}\n".lstrip())
+            self.process.stdin.flush()
+        except OSError as error:
+            raise DataError(f"ngspice took no command on {self.deck_path}: {error}") from None
+        return self._until(marker)
+
+    def close(self):
+        """End the run; an exit other than 0 fails."""
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            rest, _ = self.process.communicate(timeout=120)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+            rest, _ = self.process.communicate()
+        self.log.write(rest or "")
+        self.log.close()
+        if self.process.returncode != 0:
+            raise DataError(f"ngspice failed on {self.deck_path} (exit {self.process.returncode})")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            self.close()
+        else:
+            self._abort()
+
+    def _abort(self):
+        self.process.kill()
+        rest, _ = self.process.communicate()
+        self.log.write(rest or "")
+        self.log.close()
 
 
 def values(output, prefix):
@@ -84,3 +177,42 @@ def values(output, prefix):
             raise DataError(f"{prefix} {index} printed twice")
         found[index] = numbers
     return found
+
+
+def sense_ports(text, subckt, cell, count):
+    """Put a 0 V ammeter in series with the first `count` ports of the one `cell` instance in `subckt`.
+
+    Each ammeter is named vsense_NET and sits between the net and the
+    instance, so i(v.X.vsense_NET) is the current into the instance at that
+    port. Returns the new text and the nets, in port order.
+    """
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt.lower()]]
+    if len(starts) != 1:
+        raise DataError(f"{len(starts)} definitions of {subckt}, expected one")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().split()[:1] == [".ends"]), None)
+    if end is None:
+        raise DataError(f"{subckt} has no .ends")
+
+    found = []
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if fields and fields[0][0] in "xX":
+            name = next((field for field in reversed(fields) if "=" not in field), None)
+            if name == cell:
+                found.append(index)
+    if len(found) != 1:
+        raise DataError(f"{subckt} holds {len(found)} instances of {cell}, expected one")
+    index = found[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise DataError(f"the {cell} instance in {subckt} runs over more than one line")
+    fields = lines[index].split()
+    nets = fields[1 : 1 + count]
+    if len(nets) != count or cell in nets or len(set(nets)) != count:
+        raise DataError(f"the {cell} instance in {subckt} has no {count} distinct ports to sense")
+
+    fields[1 : 1 + count] = [f"{net}_sense" for net in nets]
+    ammeters = [f"vsense_{net} {net} {net}_sense 0" for net in nets]
+    lines[index : index + 1] = ammeters + [" ".join(fields)]
+    return "\n".join(lines) + "\n", nets
