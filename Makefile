@@ -5,7 +5,7 @@ BENCH ?= conv_gain
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup typical sim test table signoff lock clean
+.PHONY: all setup typical sim test table crossings signoff lock clean
 
 all: test
 
@@ -26,6 +26,26 @@ test: setup
 # per-code CS gain table of the trim procedure, from the LNA schematic at tt
 table:
 	$(PYTHON) -m wurx.cs_table
+
+# crossing corners outside CI, three corners at a time, then doc/crossings.md from the runs
+CROSSING_CONFIG = crossings/wurx_crossings.toml
+CROSSING_CORNERS = ff_cold tt_rc_high tt_rc_low sf fs ss_cold_highv
+CROSSING_BENCHES = s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf
+CROSSING_RUNS = build/crossings
+CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 1
+
+crossings:
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	git rev-parse HEAD > $(CROSSING_RUNS)/commit
+	git status --porcelain --untracked-files=no > $(CROSSING_RUNS)/changes
+	$(MAKE) -j 3 $(addprefix crossing-,$(CROSSING_CORNERS))
+	$(PYTHON) -m wurx.crossings $(CROSSING_RUNS) doc/crossings.md $(CROSSING_CONFIG) $(CROSSING_BENCHES)
+
+# a missed row makes signoff sim exit 1, so its status is kept and the generator reads the results
+crossing-%:
+	echo "$(CROSSING_SIM) --corner $* --out $(CROSSING_RUNS)/$*" > $(CROSSING_RUNS)/$*.cmd
+	$(CROSSING_SIM) --corner $* --out $(CROSSING_RUNS)/$* > $(CROSSING_RUNS)/$*.log 2>&1; echo $$? > $(CROSSING_RUNS)/$*.status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

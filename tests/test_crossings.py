@@ -1,0 +1,169 @@
+import pytest
+
+from wurx.crossings import corner_results, load_config, main, read_table, read_values, render, verdict
+from wurx.spicedata import DataError
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+LIMITS = """kind = "models"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "s11"
+figure = "s11.s11_max_db"
+max = -10
+unit = "dB"
+about = "S11 from 800 to 1000 MHz"
+
+[[spec]]
+name = "gain"
+figure = "conv_gain.gain_db"
+min = 20
+unit = "dB"
+about = "Conversion gain"
+
+[[spec]]
+name = "wakeup"
+figure = "wakeup.t_wake_us"
+max = 2
+unit = "us"
+about = "Wake-up time"
+"""
+CROSSINGS = """include = "limits.toml"
+
+[[corner]]
+name = "cold"
+process = "ff"
+vdd = 1.89
+temp = -20
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "skew"
+process = "sf"
+vdd = 1.8
+temp = 27
+"""
+
+
+def write_corner(folder, s11, gain, gain_status="met on the schematic"):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    rows = [f"| S11 from 800 to 1000 MHz | at most -10 | {s11} | dB | x | {s11} | {s11} | met on the schematic |"]
+    rows.append(f"| Conversion gain | at least 20 | {gain if gain is not None else ''} | dB | x | | | {gain_status} |")
+    (spec / "table.md").write_text(HEADER + "\n".join(rows) + "\n")
+    values = ["row,where,value,unit,netlist", f"s11,{folder.name},{s11},dB,schematic"]
+    if gain is not None:
+        values.append(f"gain,{folder.name},{gain},dB,schematic")
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "crossings.toml").write_text(CROSSINGS)
+    return tmp_path
+
+
+def test_config_gives_its_own_corners_and_every_row(project):
+    corners, rows = load_config("crossings.toml", project)
+    assert [corner["name"] for corner in corners] == ["cold", "skew"]
+    assert rows["gain"]["min"] == 20 and rows["s11"]["figure"] == "s11.s11_max_db"
+    (project / "bad.toml").write_text(CROSSINGS.replace('include = "limits.toml"', 'include = "none.toml"'))
+    with pytest.raises(DataError):
+        load_config("bad.toml", project)
+    (project / "twice.toml").write_text('include = "limits.toml"\n' + LIMITS.split("[[spec]]", 1)[0] + "[[spec]]" + LIMITS.split("[[spec]]")[1])
+    with pytest.raises(DataError):
+        load_config("twice.toml", project)
+
+
+def test_rows_of_the_benches_run_with_their_status(project):
+    _, rows = load_config("crossings.toml", project)
+    write_corner(project / "cold", -19.5, 18.2, "missed on the schematic")
+    results = corner_results(project / "cold", "cold", rows, ["s11", "conv_gain"])
+    assert [result["row"] for result in results] == ["s11", "gain"]
+    assert results[0]["value"] == -19.5 and results[1]["value"] == 18.2
+    assert results[1]["limit"] == "at least 20" and verdict(results[1]["status"]) == "missed"
+    assert verdict(results[0]["status"]) == "met" and results[0]["netlist"] == "schematic"
+
+    write_corner(project / "skew", -18.0, None, "not measured")
+    results = corner_results(project / "skew", "skew", rows, ["s11", "conv_gain"])
+    assert results[1]["value"] is None and verdict(results[1]["status"]) == "no figure"
+
+
+def test_a_table_that_lacks_a_row_or_holds_another_fails(project):
+    _, rows = load_config("crossings.toml", project)
+    write_corner(project / "cold", -19.5, 21.0)
+    with pytest.raises(DataError):
+        corner_results(project / "cold", "cold", rows, ["s11", "conv_gain", "wakeup"])
+    with pytest.raises(DataError):
+        corner_results(project / "cold", "cold", rows, ["s11"])
+    with pytest.raises(DataError):
+        corner_results(project / "cold", "skew", rows, ["s11", "conv_gain"])
+
+
+def test_garbled_tables_and_values_fail(tmp_path):
+    (tmp_path / "table.md").write_text(HEADER + "| S11 | at most -10 | -19 |\n")
+    with pytest.raises(DataError):
+        read_table(tmp_path / "table.md")
+    (tmp_path / "table.md").write_text("| Row | Limit |\n|---|---|\n")
+    with pytest.raises(DataError):
+        read_table(tmp_path / "table.md")
+    with pytest.raises(DataError):
+        read_table(tmp_path / "none.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ns11,tt,-1x9,dB,schematic\n")
+    with pytest.raises(DataError):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ns11,tt,-19,dB,schematic\ns11,tt,-18,dB,schematic\n")
+    with pytest.raises(DataError):
+        read_values(tmp_path / "values.csv")
+
+
+def test_document_marks_misses_in_either_corner(project):
+    corners, rows = load_config("crossings.toml", project)
+    write_corner(project / "cold", -19.5, 18.2, "missed on the schematic")
+    write_corner(project / "skew", -18.0, 23.1)
+    results = {name: corner_results(project / name, name, rows, ["s11", "conv_gain"]) for name in ("cold", "skew")}
+    commands = {"cold": "signoff sim x --corner cold", "skew": "signoff sim x --corner skew"}
+    text = render(corners, results, commands, "a" * 40, [])
+    assert text.splitlines()[0].startswith("Generated by")
+    assert "| gain | conv_gain.gain_db | at least 20 | dB | **18.2** | 23.1 |" in text
+    assert "- gain at cold: 18.2 dB against at least 20 (missed on the schematic)" in text
+    assert "gain at skew" not in text
+    assert "| cold | ff, 1.89 V, -20 C, R/C low |" in text and "| skew | sf, 1.8 V, 27 C, R/C typical |" in text
+
+    write_corner(project / "other", -19.5, 23.0)
+    swapped = {"cold": results["skew"], "skew": corner_results(project / "cold", "cold", rows, ["s11", "conv_gain"])}
+    text = render(corners, swapped, commands, "a" * 40, ["M wurx/deck.py"])
+    assert "| gain | conv_gain.gain_db | at least 20 | dB | 23.1 | **18.2** |" in text
+    assert "- gain at skew: 18.2 dB" in text
+
+
+def test_whole_run_writes_the_document_and_fails_without_a_figure(project, tmp_path, monkeypatch):
+    import wurx.crossings as crossings
+
+    monkeypatch.setattr(crossings, "ROOT", project)
+    monkeypatch.setattr(crossings, "BLOCKS", [("lna", "s11", "S11"), ("mixer", "conv_gain", "gain")])
+    runs = project / "runs"
+    write_corner(runs / "cold", -19.5, 21.0)
+    write_corner(runs / "skew", -18.0, None, "not measured")
+    (runs / "commit").write_text("b" * 40 + "\n")
+    (runs / "changes").write_text("")
+    for name in ("cold", "skew"):
+        (runs / f"{name}.cmd").write_text(f"signoff sim crossings.toml s11 conv_gain --corner {name}\n")
+    output = tmp_path / "crossings.md"
+    assert main([str(runs), str(output), "crossings.toml", "s11", "conv_gain"]) == 1
+    text = output.read_text()
+    assert "- gain at skew: no figure against at least 20 (not measured)" in text
+    assert "`signoff sim crossings.toml s11 conv_gain --corner cold`" in text
+
+    (runs / "commit").write_text("not a commit\n")
+    with pytest.raises(DataError):
+        main([str(runs), str(output), "crossings.toml", "s11", "conv_gain"])
+    with pytest.raises(DataError):
+        main([str(runs), str(output), "crossings.toml", "s11"])
