@@ -87,13 +87,13 @@ def test_rows_of_the_benches_run_with_their_status(project):
     write_corner(project / "cold", -19.5, 18.2, "missed on the schematic")
     results = corner_results(project / "cold", "cold", rows, ["s11", "conv_gain"])
     assert [result["row"] for result in results] == ["s11", "gain"]
-    assert results[0]["value"] == -19.5 and results[1]["value"] == 18.2
+    assert results[0]["values"] == [-19.5] and results[1]["values"] == [18.2]
     assert results[1]["limit"] == "at least 20" and verdict(results[1]["status"]) == "missed"
-    assert verdict(results[0]["status"]) == "met" and results[0]["netlist"] == "schematic"
+    assert verdict(results[0]["status"]) == "met" and results[0]["netlists"] == ["schematic"]
 
     write_corner(project / "skew", -18.0, None, "not measured")
     results = corner_results(project / "skew", "skew", rows, ["s11", "conv_gain"])
-    assert results[1]["value"] is None and verdict(results[1]["status"]) == "no figure"
+    assert results[1]["values"] == [] and verdict(results[1]["status"]) == "no figure"
 
 
 def test_a_table_that_lacks_a_row_or_holds_another_fails(project):
@@ -119,9 +119,11 @@ def test_garbled_tables_and_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ns11,tt,-1x9,dB,schematic\n")
     with pytest.raises(DataError):
         read_values(tmp_path / "values.csv")
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ns11,tt,-19,dB,schematic\ns11,tt,-18,dB,schematic\n")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ns11,tt,-19,dB,schematic\ns11,tt\n")
     with pytest.raises(DataError):
         read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nstart,tt,0.13,us,schematic\nstart,tt,0,us,schematic\n")
+    assert [value["value"] for value in read_values(tmp_path / "values.csv")["start"]] == [0.13, 0.0]
 
 
 def test_document_marks_misses_in_either_corner(project):
@@ -167,3 +169,15 @@ def test_whole_run_writes_the_document_and_fails_without_a_figure(project, tmp_p
         main([str(runs), str(output), "crossings.toml", "s11", "conv_gain"])
     with pytest.raises(DataError):
         main([str(runs), str(output), "crossings.toml", "s11"])
+
+
+def test_a_row_with_two_figures_lists_both_in_order(project):
+    corners, rows = load_config("crossings.toml", project)
+    for name, first, second in (("cold", "0.134", "0"), ("skew", "0", "0.2")):
+        spec = project / name / "spec"
+        spec.mkdir(parents=True)
+        (spec / "table.md").write_text(HEADER + "| Wake-up time | at most 2 | x | us | x | | | met on the schematic |\n")
+        (spec / "values.csv").write_text(f"row,where,value,unit,netlist\nwakeup,{name},{first},us,schematic\nwakeup,{name},{second},us,schematic\n")
+    results = {name: corner_results(project / name, name, rows, ["wakeup"]) for name in ("cold", "skew")}
+    text = render(corners, results, {"cold": "a", "skew": "b"}, "c" * 40, [])
+    assert "| wakeup | wakeup.t_wake_us | at most 2 | us | 0.134 / 0 | 0 / 0.2 |" in text
