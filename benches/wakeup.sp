@@ -18,32 +18,25 @@ skick_n vdd_bb bb_n kick 0 kick_switch
 .control
 * The LNA's branches are watched as the drops across its loads (Rcg, and Rcs at code 8), which
 * settle exactly as the currents through them and keep their net names in the extracted LNA.
-save v(bb_p) v(bb_n) v(xfe.vcm) v(vdd_rf) v(xfe.out_cg) v(xfe.out_cs)
-+ @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
+set nodes = ( v(bb_p) v(bb_n) v(xfe.vcm) v(vdd_rf) v(xfe.out_cg) v(xfe.out_cs) )
+set currents = ( @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
++ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] )
 
+save $nodes $currents
 tran 10p 1.5u 0 20p
 let lna_cg = v(vdd_rf) - v(xfe.out_cg)
 let lna_cs = v(vdd_rf) - v(xfe.out_cs)
-wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm)
-+ lna_cg lna_cs
-+ @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
+wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents
 
+* reset clears the save list, and wrdata then writes each device current as its last value alone
 alterparam wake = 1
 reset
+save $nodes $currents
 tran 10p 3u 0 20p
 let lna_cg = v(vdd_rf) - v(xfe.out_cg)
 let lna_cs = v(vdd_rf) - v(xfe.out_cs)
-wrdata wakeup.dat v(bb_p) v(bb_n) v(xfe.vcm)
-+ lna_cg lna_cs
-+ @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs.xmps.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[id] @m.xfe.xtia.xm5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
-+ @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id]
+wrdata wakeup.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents
 .endc
 .end

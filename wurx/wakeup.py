@@ -4,9 +4,10 @@ Usage: python3 -m wurx.wakeup REFERENCE WAKE EDGE NAME [NAME ...]
 
 REFERENCE and WAKE are ngspice wrdata files of the same vectors, named in
 order by NAME; bb_p, bb_n and vcm are voltages and every other name is a
-bias current, or the drop across a fixed resistor that carries one. REFERENCE starts at the enabled operating point with the LO
-running and gives the final values (mean of its last 0.5 us, refused if it
-drifts by more than 0.5 %). WAKE starts in power-down with en rising at EDGE
+bias current, or the drop across a fixed resistor that carries one.
+REFERENCE starts at the enabled operating point with the LO running and
+gives the final values (mean of its last 0.5 us, refused if it drifts by
+more than 0.5 %). WAKE starts in power-down with en rising at EDGE
 seconds. Currents are averaged over four LO periods before they are judged,
 so the LO ripple does not count as an error.
 """
@@ -52,6 +53,10 @@ def main(arguments):
     currents = [name for name in wake if name not in ("bb_cm", "vcm")]
     if not currents:
         raise DataError("no bias current to watch")
+
+    # A device current that ngspice did not save comes out as one value at every time step.
+    if frozen := [name for name in currents if np.ptp(wake[name]) == 0]:
+        raise DataError(f"{', '.join(frozen)} never move in the wake-up run, so they were not recorded")
 
     worst, worst_name = 0.0, None
     for name in currents + ["bb_cm"]:
