@@ -17,7 +17,7 @@ from wurx.spicedata import DataError  # noqa: E402
 TABLE = Path(__file__).resolve().parents[1] / "wurx" / "data" / "cs_gain_table.csv"
 
 # The RF source has 2 V of AC EMF, so 1 V is available. Every operating point here needs gmin
-# stepping, so the first plain Newton attempt is skipped: it fails and costs a fifth of the run.
+# stepping, so noopiter skips the plain Newton attempt, which always fails and costs a fifth of the run.
 BODY = """
 .include benches/harness.spice
 ven en_drive 0 {vdd}
