@@ -16,13 +16,14 @@ rlon lo_n_emf lo_n 50
 xlobuf lo_p lo_n en lo_sw_p lo_sw_n vdd 0 wurx_lobuf
 
 * SPECIFIED LOAD
-* Each TIA has its own bias block and bench reference. The follower side of R1 and Cdc is at AC ground.
+* Each TIA has its own bias block, bench reference and pair of followers, which drive it through
+* R1, Cdc and the switches that the LO holds on. The follower inputs see about the LNA's output resistance.
 xref_a iref_a vdd wurx_reference
 xbias_a iref_a en vg_cg_a ib_cs_a ib_fvf_p_a ib_fvf_n_a ib_a vcm_a settle_a vdd 0 wurx_bias
-r1p_a fp_a 0 420
-r1n_a fn_a 0 420
-cdcp_a fp_a i_p_a 10p
-cdcn_a fn_a i_n_a 10p
+rlna_p_a lna_p_a 0 400
+rlna_n_a lna_n_a 0 400
+xfvf_p_a lna_p_a i_p_a loop_p_a loop_p_a ib_fvf_p_a 0 en settle_a vdd 0 wurx_fvf
+xfvf_n_a lna_n_a i_n_a loop_n_a loop_n_a ib_fvf_n_a 0 en settle_a vdd 0 wurx_fvf
 xmixer_a i_p_a i_n_a lo_sw_p lo_sw_n if_p_a if_n_a 0 wurx_mixer
 xtia_a if_p_a if_n_a outp_a outn_a fbp_a fbn_a ib_a vcm_a en settle_a vdd 0 wurx_tia
 vbp_a fbp_a outp_a dc 0 ac 1
@@ -35,10 +36,10 @@ cl_a outp_a outn_a 1p
 * SPECIFIED LOAD WITH 1 PF TO GROUND
 xref_c iref_c vdd wurx_reference
 xbias_c iref_c en vg_cg_c ib_cs_c ib_fvf_p_c ib_fvf_n_c ib_c vcm_c settle_c vdd 0 wurx_bias
-r1p_c fp_c 0 420
-r1n_c fn_c 0 420
-cdcp_c fp_c i_p_c 10p
-cdcn_c fn_c i_n_c 10p
+rlna_p_c lna_p_c 0 400
+rlna_n_c lna_n_c 0 400
+xfvf_p_c lna_p_c i_p_c loop_p_c loop_p_c ib_fvf_p_c 0 en settle_c vdd 0 wurx_fvf
+xfvf_n_c lna_n_c i_n_c loop_n_c loop_n_c ib_fvf_n_c 0 en settle_c vdd 0 wurx_fvf
 xmixer_c i_p_c i_n_c lo_sw_p lo_sw_n if_p_c if_n_c 0 wurx_mixer
 xtia_c if_p_c if_n_c outp_c outn_c fbp_c fbn_c ib_c vcm_c en settle_c vdd 0 wurx_tia
 vbp_c fbp_c outp_c dc 0 ac 1

@@ -7,17 +7,20 @@ XMENBP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd
 XMENN enp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMENP enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* REFERENCE DIODE
-* 2 unit fingers (2/1 um) at 5 uA each
-XMNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* REFERENCE
+* 2 unit fingers (2/1 um) at 5 uA each, gate on the pin
+XMNREF nref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* one finger of XMN100C, so nref sits at ncas and XMNREF at the drain voltage of XMN100
+XMNREFC iref vcasn nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Sinks the bench reference in power-down so the pin and every NMOS mirror gate sit at vss.
 XMNOFF iref enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST MIRROR AND PMOS MASTER
 * 20 unit fingers, 100 uA
 XMN100 ncas iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-* 4 fingers at Vgs near 0.8 V. The cascode from a divider tap holds the drain of XMN100 near the reference diode voltage.
-XMN100C pgate vcasn ncas vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 10 fingers of 4 um. pgate falls to 0.5 V at ss_cold, so the tap at 11/18 of vdd holds ncas
+* between 0.24 and 0.41 V, which leaves both XMN100 and its cascode saturated at every corner.
+XMN100C pgate vcasn ncas vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 * 20 fingers of 8/1 um at 5 uA each; standard Vt keeps pgate low enough for the cascode
 XMPREF pmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 * The cascode on vcm holds pmid near vg_cg, so the master sees about the Vsd of XMPCG.
@@ -63,16 +66,16 @@ XRREP15 r14 vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
 XMCGOFF vg_cg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCM DIVIDER
-* 18 equal units at 10 uA: vcm at 5/18 of vdd (0.5 V at 1.8 V), vcasn at 15/18
+* 18 equal units at 10 uA: vcm at 5/18 of vdd (0.5 V at 1.8 V), vcasn at 11/18
 XMPVCM vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRTOP1 vtop t1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRTOP2 t1 t2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRTOP3 t2 vcasn vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRTOP4 vcasn t4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRTOP3 t2 t3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRTOP4 t3 t4 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRTOP5 t4 t5 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRTOP6 t5 t6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRTOP7 t6 t7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-XRTOP8 t7 t8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRTOP7 t6 vcasn vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRTOP8 vcasn t8 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRTOP9 t8 t9 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRTOP10 t9 t10 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XRTOP11 t10 t11 vss sky130_fd_pr__res_high_po w=0.69 l=20

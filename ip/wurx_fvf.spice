@@ -20,11 +20,11 @@ XMmu_na mute_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 XMmu_nb mute_g mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CURRENT SOURCES
-* diode at 25 uA, ratio 30 to the follower
+* diode at 25 uA, ratio 40 to the follower
 XMpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpd_off ib en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.75 mA into the follower drain
-XMps loop_a ibf vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+* 1.0 mA into the follower drain
+XMps loop_a ibf vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * 25 uA into the replica
 XMpr rep ibf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The mirror gates sit behind a 9 kohm, 0.2 pF low-pass (about 20 MHz with the gate load), which keeps
@@ -33,15 +33,15 @@ XRf ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=8
 XCf ibf vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * FOLLOWER
-* 15 fingers of 4 um at 0.75 mA, L = 0.35 um for gm ro near 40, which sets the follower gain.
+* 20 fingers of 4 um at 1.0 mA, L = 0.35 um for gm ro near 40, which sets the follower gain.
 * The current is set by noise: XM1 and XMps make most of the follower noise at fLO.
 * body tied to the source in its own p-well over deep n-well, which removes about 1.2 dB of body-effect loss
-XM1 loop_a gate fo fo sky130_fd_pr__nfet_01v8 w=60 l=0.35 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XM1 loop_a gate fo fo sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 * shunt device, Vgs near 0.8 V leaves the follower out of triode
-XM2 fo loop_b vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XM2 fo loop_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMx_off loop_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 150 fF on the drain node sets the loop crossover near 2.5 GHz, PM above 60 degrees
-XCcomp loop_a vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* 200 fF on the drain node sets the loop crossover near 2.5 GHz, PM above 60 degrees
+XCcomp loop_a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * GATE BIAS REPLICA
 * one 2 um finger at 25 uA, same density and well as the follower
@@ -58,8 +58,9 @@ XCinB in gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * MUTE AND OUTPUT
 XMmute fo mute_g r1_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
-* R1 near 380 ohm, with switch and mixer Ron near 450 ohm
-XR1 r1_a r1_b vss sky130_fd_pr__res_high_po w=2.85 l=2.08
+* R1 near 215 ohm, with switch and mixer Ron near 290 ohm. Below 380 ohm it cuts the back end's
+* share of the noise figure at ff_hot_lowv, through its own noise and the OTA's noise gain.
+XR1 r1_a r1_b vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 XCdcA r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCdcB r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCdcC r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -75,7 +76,7 @@ XMdm_p dummy_g mute_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * same size as XMmute, so either mode leaves one open switch on fo
 XMdummy fo dummy_g dm_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
 * R1 lengthened by the switch and TIA input resistance of the mixer path
-XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=2.85 l=2.47
+XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=5.73 l=3.3
 * stands for Cdc in series with the capacitance of the i_p node
 XCdummyA dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCdummyB dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
@@ -84,5 +85,9 @@ XCdummyB dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 * Routing estimates, dropped once the block is drawn and extracted
 Cwire_fo fo vss 15f  $ follower source to the mute switch
 Cwire_out out vss 30f  $ Cdc to the mixer, across the core
+* XM1 and XM1r sit in their own p-wells over deep n-well at vdd. Planned wells: 20 fingers at 0.85 um
+* pitch with 1.5 um enclosure and tap (19.3 x 10 um), and 6 x 5 um for the replica.
+Xwell_fo fo vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=195 perim=59
+Xwell_rep rep_s vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
 
 .ends

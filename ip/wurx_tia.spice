@@ -14,8 +14,10 @@ XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=192 ad=278.4 as=278.4
 
 * INPUT PAIR
 * The pair crosses over (if_p drives the out_n side), so the OTA inverts from if_p to out_p.
-XM1 d1n if_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68  $ gm near 6.8 mS at ff_hot for the noise budget
-XM2 d1p if_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68  $ gm near 6.8 mS at ff_hot for the noise budget
+* Bodies at vdd: the body effect lifts the tail by about 0.14 V, which the pair needs above d1p and
+* d1n at ff_hot_lowv, where vcm is lowest and its threshold least.
+XM1 d1n if_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68  $ gm near 6.8 mS at ff_hot for the noise budget
+XM2 d1p if_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68  $ gm near 6.8 mS at ff_hot for the noise budget
 
 * FIRST-STAGE LOADS AND PULL-UPS
 * The loads follow the common-mode amplifier and shut off when the outputs sit high, so the
@@ -28,17 +30,25 @@ XMZ1 d1p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMZ2 d1n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOAD DEGENERATION
-* Four 800 ohm units in parallel under each load and four in series under each diode keep the
-* mirror ratio at 16. The drop of about 0.12 V is what the CMFB pair can spare at ff_hot, and
-* it lowers the noise current of the loads, the largest part of the back-end noise before.
+* Eight 800 ohm units in parallel under each load and two in series under each diode keep the
+* mirror ratio at 16. The drop of about 60 mV lowers the noise current of the loads, and leaves
+* XMC1 and XMC2 above 0.1 V of saturation margin at ff_hot_lowv.
 XRL1A sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL1B sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL1C sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL1D sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1E sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1F sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1G sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL1H sl1 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL2A sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL2B sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL2C sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRL2D sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2E sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2F sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2G sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRL2H sl2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 
 * OUTPUT STAGE
 XM3 out_p d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96  $ gm near 5 mS, output pole
@@ -48,16 +58,18 @@ XM6 out_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=69.6 as=69.6 p
 
 * MILLER COMPENSATION
 * bottom plates on the outputs, away from the high-impedance first stage
+* Rz near 400 ohm, about twice 1/gm of XM3, puts the zero in the left half-plane near the
+* differential crossover, which the followers' Cdc pushes up to 60 to 90 MHz.
 XCC1A cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC1B cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC1C cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC1D cz_p out_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRZ1 cz_p d1p vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+XRZ1 cz_p d1p vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 XCC2A cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2B cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2C cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2D cz_n out_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRZ2 cz_n d1n vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+XRZ2 cz_n d1n vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 
 * COMMON-MODE FEEDBACK
 XRS1 fb_p cms vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm sense
@@ -71,13 +83,9 @@ XMC2 ndm vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.
 XMD1 ncm ncm sd1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ two fingers of a load
 XMD2 ndm ndm sd2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XRD1A sd1 rd1a vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRD1B rd1a rd1b vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRD1C rd1b rd1c vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRD1D rd1c vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD1B rd1a vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XRD2A sd2 rd2a vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRD2B rd2a rd2b vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRD2C rd2b rd2c vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRD2D rd2c vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRD2B rd2a vss vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 XMZ3 ncm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZ4 ndm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
