@@ -68,7 +68,7 @@ XCdcD r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * DUMMY LOAD
 * While muted, a copy of the switch and a resistor into 2 pF to vss hold the follower's load
-* near the 417 - j116 ohm of the mixer path at 917 MHz. Without it the drain swing of XM1
+* near the 275 - j170 ohm of the mixer path, seen from fo at 917 MHz. Without it the drain swing of XM1
 * falls, and the Miller and bootstrap currents of its gate move the LNA output by 0.1 dB.
 * The inverter also turns it on in power-down, where it carries no DC.
 XMdm_n dummy_g mute_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,8 +81,8 @@ XRdummy dm_a dm_b vss sky130_fd_pr__res_high_po w=5.73 l=3.3
 XCdummyA dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCdummyB dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
-* WIRE LOAD ESTIMATES
-* Routing estimates, dropped once the block is drawn and extracted
+* WIRE LOAD AND WELL ESTIMATES
+* Routing and well estimates, dropped once the block is drawn and extracted
 Cwire_fo fo vss 15f  $ follower source to the mute switch
 Cwire_out out vss 30f  $ Cdc to the mixer, across the core
 * XM1 and XM1r sit in their own p-wells over deep n-well at vdd. Planned wells: 20 fingers at 0.85 um
