@@ -87,7 +87,11 @@ Cwire_fo fo vss 15f  $ follower source to the mute switch
 Cwire_out out vss 30f  $ Cdc to the mixer, across the core
 * XM1 and XM1r sit in their own p-wells over deep n-well at vdd. Planned wells: 20 fingers at 0.85 um
 * pitch with 1.5 um enclosure and tap (19.3 x 10 um), and 6 x 5 um for the replica.
-Xwell_fo fo vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=195 perim=59
+* The XM1 well is two halves, one at each end of the finger row. The kit's junction has a series
+* resistance near 1e-12 ohm, and one 195 um2 junction beside the replica's made supply and pd_current
+* stop with a time step too small.
+Xwell_fo_a fo vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=97.5 perim=29.5
+Xwell_fo_b fo vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=97.5 perim=29.5
 Xwell_rep rep_s vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
 
 .ends
