@@ -86,12 +86,11 @@ XCdummyB dm_b vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 Cwire_fo fo vss 15f  $ follower source to the mute switch
 Cwire_out out vss 30f  $ Cdc to the mixer, across the core
 * XM1 and XM1r sit in their own p-wells over deep n-well at vdd. Planned wells: 20 fingers at 0.85 um
-* pitch with 1.5 um enclosure and tap (19.3 x 10 um), and 6 x 5 um for the replica.
-* The XM1 well is two halves, one at each end of the finger row. The kit's junction has a series
-* resistance near 1e-12 ohm, and one 195 um2 junction beside the replica's made supply and pd_current
-* stop with a time step too small.
-Xwell_fo_a fo vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=97.5 perim=29.5
-Xwell_fo_b fo vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=97.5 perim=29.5
-Xwell_rep rep_s vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22
+* pitch with 1.5 um enclosure and tap (19.3 x 10 um, 195 um2 and 59 um of edge), and 6 x 5 um for the replica.
+* Each junction is carried as its capacitance at ss_hot, the largest over the corners, from the kit's
+* pw2dn junction model at the bias of fo. The kit's junction itself has a series resistance near 1e-12 ohm,
+* which made the transient benches about ten times slower and stopped two of them.
+Cwell_fo fo vdd 83f  $ 52 fF at ff_hot, 66 fF at tt
+Cwell_rep rep_s vdd 17f  $ 11 fF at ff_hot, 14 fF at tt
 
 .ends
