@@ -23,7 +23,7 @@ sim: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# per-code CS gain table of the trim procedure, from the LNA schematic at tt
+# per-code CS gain table of the trim procedure, from the extracted LNA at tt
 table: layout
 	$(PYTHON) -m wurx.cs_table
 
