@@ -58,8 +58,8 @@ XCinB in gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * MUTE AND OUTPUT
 XMmute fo mute_g r1_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=37.03
-* R1 near 215 ohm, with switch and mixer Ron near 290 ohm. Below 380 ohm it cuts the back end's
-* share of the noise figure at ff_hot_lowv, through its own noise and the OTA's noise gain.
+* R1 near 215 ohm, about 290 ohm with the mute switch and mixer Ron. A low R1 keeps the back end's
+* share of the noise figure down at ff_hot_lowv, through its own noise and the OTA's noise gain.
 XR1 r1_a r1_b vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 XCdcA r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCdcB r1_b out sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -24,7 +24,7 @@ Noise figure at ff_hot_lowv from scratch runs of the nf bench on copies of commi
 | R1 214 ohm, follower at 1.0 mA | 8.21 dB | 3.38 | yes |
 | same, with the OTA pair bodies at vdd and load degeneration halved | 8.08 dB | 3.70 | yes |
 
-A bias that tracks the poly resistors would raise the LNA gain at this corner, but it moves the LNA's input match and the CS/CG ratio, and the other steps were enough.
+A bias that tracks the poly resistors was not tried. It would raise the LNA gain at this corner, but it also changes the LNA's input match and currents over the corners, and the steps above were enough.
 
 ## Fix
 - R1 is about 214 ohm (one 5.73 um wide poly strip), and the follower's dummy load is shortened to match the new mixer path (275 - j170 ohm at 917 MHz, seen from fo).
