@@ -77,7 +77,8 @@ XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCcasB cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * CS LOAD AND TRIM
-* fixed part 185 ohm from 20 units, code 8 near 138 ohm
+* fixed part 194 ohm from 19 units, code 8 near 142 ohm. With 20 units the best code reached the
+* top of the range at ff_hot_lowv over mismatch, and 19 move every code down by one leg unit.
 XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
@@ -97,7 +98,6 @@ XRcs15 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRcs16 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRcs17 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 XRcs18 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs19 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
 
 XMt0_i trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt0_ip trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

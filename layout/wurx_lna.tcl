@@ -513,29 +513,29 @@ proc cap_group {group top bottom size count x} {
 # then the load array with its switches and the cascode gate decoupling.
 set cap_x 0.0
 set array_gap 6.0
-set switch_gap 4.0
+set switch_gap 5.17
 set switch_drop -6.8
 set x [cap_group XCcg vg_cg vss@top 22.5 4 $cap_x]
 set x [cap_group XCc rf_in g_cs 25 4 $x]
 
 # LOAD ARRAY AND TRIM SWITCHES
-# 46 units in one array: dummy, Rcs 10, Rcg 9, Rcs 10, leg3 8, leg2 4, leg1 2, leg0 1, dummy.
+# 45 units in one array: dummy, Rcs 10, Rcg 9, Rcs 9, leg3 8, leg2 4, leg1 2, leg0 1, dummy.
 # Rcg sits between the two Rcs halves, so both share one centroid.
 set xb0 [expr {$x + $array_gap}]
 set unit_l 6.72
-set bbox [place XRload sky130_fd_pr__res_high_po_0p69 $xb0 $upper_y [list l $unit_l nx 46 guard 1 viagl 100 viagr 100]]
+set bbox [place XRload sky130_fd_pr__res_high_po_0p69 $xb0 $upper_y [list l $unit_l nx 45 guard 1 viagl 100 viagr 100]]
 lassign $bbox ax1 ay1 ax2 ay2
 set acx [expr {($ax1 + $ax2) / 2.0}]
 set acy [expr {($ay1 + $ay2) / 2.0}]
 set pad [expr {$unit_l / 2.0 + 0.9975}]
 set top_y [expr {$acy + $pad}]
 set bottom_y [expr {$acy - $pad}]
-proc bar_x {k} { global acx; expr {$acx + ($k - 22.5) * 1.17} }
+proc bar_x {k} { global acx; expr {$acx + ($k - 22) * 1.17} }
 set roles {}
 lappend roles dummy
 foreach k [lrepeat 10 0] { lappend roles rcs }
 foreach k [lrepeat 9 0] { lappend roles rcg }
-foreach k [lrepeat 10 0] { lappend roles rcs }
+foreach k [lrepeat 9 0] { lappend roles rcs }
 foreach k [lrepeat 8 0] { lappend roles leg3 }
 foreach k [lrepeat 4 0] { lappend roles leg2 }
 foreach k [lrepeat 2 0] { lappend roles leg1 }
@@ -543,7 +543,7 @@ lappend roles leg0 dummy
 
 set y_cs [expr {$bottom_y + 0.45}]
 set y_cg [expr {$bottom_y - 0.55}]
-foreach k {0 45} side {1 -1} {
+foreach k {0 44} side {1 -1} {
     set x [bar_x $k]
     set ring_x [expr {$k == 0 ? $ax1 + 0.265 : $ax2 - 0.265}]
     foreach y [list $top_y $y_cg] {
@@ -555,16 +555,16 @@ foreach k {0 45} side {1 -1} {
 via2 [bar_x 0] $y_cg
 riser vss@top [bar_x 0] $y_cg 0.8
 
-for {set k 1} {$k <= 44} {incr k} {
+for {set k 1} {$k <= 43} {incr k} {
     set role [lindex $roles $k]
     via1 [bar_x $k] $top_y
     via1 [bar_x $k] [expr {$role eq "rcg" ? $y_cg : $y_cs}]
 }
-hwire metal2 [expr {[bar_x 1] - 0.3}] [expr {[bar_x 29] + 0.3}] $top_y 0.6
-hwire metal2 [expr {[bar_x 1] - 0.3}] [expr {[bar_x 44] + 0.3}] $y_cs 0.5
+hwire metal2 [expr {[bar_x 1] - 0.3}] [expr {[bar_x 28] + 0.3}] $top_y 0.6
+hwire metal2 [expr {[bar_x 1] - 0.3}] [expr {[bar_x 43] + 0.3}] $y_cs 0.5
 hwire metal2 [expr {[bar_x 11] - 0.3}] [expr {[bar_x 19] + 0.3}] $y_cg 0.5
 set leg_x {}
-foreach {leg first last riser_k} {leg3 30 37 33 leg2 38 41 39 leg1 42 43 42 leg0 44 44 44} {
+foreach {leg first last riser_k} {leg3 29 36 32 leg2 37 40 38 leg1 41 42 41 leg0 43 43 43} {
     hwire metal2 [expr {[bar_x $first] - 0.3}] [expr {[bar_x $last] + 0.3}] $top_y 0.6
     via2 [bar_x $riser_k] $top_y
     dict set leg_x $leg [bar_x $riser_k]
