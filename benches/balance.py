@@ -145,7 +145,7 @@ def main(vdd):
         "current into the TIA inputs at 917 MHz with the mixer held in one phase, in the run of the sweep; "
         "the rows judge the LNA outputs with both followers active"
     )
-    print("note: the per-code CS gain table is design data, the same reading on the LNA schematic at tt")
+    print("note: the per-code CS gain table is design data, the same reading on the extracted LNA at tt")
     print(f"read_codes = {len(readings)}")
     print(f"read_gap_db = {readings[default][0] - readings[default][1]:.4f}")
     print(f"chosen_code = {chosen}")

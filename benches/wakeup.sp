@@ -24,8 +24,10 @@ set currents = ( @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs
 + @m.xfe.xtia.xmct.msky130_fd_pr__pfet_01v8[id]
 + @m.xfe.xbias.xmn100.msky130_fd_pr__nfet_01v8[id] @m.xfe.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] )
 
+* No RF runs here, so a 50 ps step limit serves: at 20 ps the figures came out the same at tt and
+* ss_cold, and the runs took a quarter longer.
 save $nodes $currents
-tran 10p 1.5u 0 20p
+tran 20p 1.5u 0 50p
 let lna_cg = v(vdd_rf) - v(xfe.out_cg)
 let lna_cs = v(vdd_rf) - v(xfe.out_cs)
 wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents
@@ -34,7 +36,7 @@ wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents
 alterparam wake = 1
 reset
 save $nodes $currents
-tran 10p 3u 0 20p
+tran 20p 3u 0 50p
 let lna_cg = v(vdd_rf) - v(xfe.out_cg)
 let lna_cs = v(vdd_rf) - v(xfe.out_cs)
 wrdata wakeup.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents

@@ -156,3 +156,211 @@ documents and the notes, and who worked by calculation.
        the power-down current at ff_hot stayed at 0.29 uA with it.
      - Row ``i_pd`` at ff_hot (0.38 uA in all). pd_current prints the
        vdd_rf share.
+
+Review of the next work
+-----------------------
+
+A reviewer who had the specification, the plan, the locked limits and the
+first cut read the work planned after it. The findings concern the drawn LNA,
+the model and CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A trim on the model that fits every block again for each of 150
+       mismatch samples costs 40 to 75 minutes of CI.
+     - serious
+     - One transistor run a sample and one model-only run; one sample held to
+       about 30 s; no fault aimed at the balance rows.
+     - Open: comes with the model, listed in ``signoff/pending``. The balance
+       bench already takes every transistor figure of a sample from one run.
+   * - R10
+     - Extracted devices are renumbered, so device probes into the LNA void
+       the wakeup, lna_gain and bias_start runs, and nf finds no LNA device.
+     - serious
+     - Every bench reads the LNA from its nets: the drops across Rcg and Rcs,
+       the LNA's own supply source, an ammeter in its supply line in
+       bias_start. nf counts an extracted LNA as one noise group.
+     - Every row on the extracted LNA in ``signoff run``. Tests of the noise
+       grouping with schematic and renumbered device names.
+   * - R11
+     - With the trim's readings and the 16-code sweep from different
+       ngspice runs, the CS/CG ratio of one sample differs by about 0.34 dB
+       rms at ss_hot, more than a trim step.
+     - serious
+     - The balance bench takes the sweep and the test-mode readings of a
+       sample from one ngspice run, driven in pipe mode.
+     - Rows ``trim_choice`` and ``trim_range`` over 30 samples at every
+       corner.
+   * - R12
+     - A model fault carried by the fits (an R2 slip) moves the model and the
+       transistors together, so model_gain cannot catch it.
+     - serious
+     - A slip in something that the fits hold fixed, aimed at model_gain.
+     - Open: comes with the model, listed in ``signoff/pending``.
+   * - R13
+     - ``signoff sim --corner`` takes only defined corners, and every
+       configuration in ``signoff/`` runs whole in CI.
+     - moderate
+     - The crossing corners live in ``crossings/wurx_crossings.toml``, run by
+       ``make crossings``.
+     - doc/crossings.md, written by the run.
+
+Review of the first cut at five corners
+---------------------------------------
+
+The first cut was simulated again at the new corner ff_hot_lowv and probed by
+a reviewer. Each case below was simulated or computed on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff_hot_lowv the nf bench gave 9.07 dB against the 9 dB limit, and
+       conv_gain 21.09 dB. The back end was 3.38 of the noise factor of 8.07.
+     - serious
+     - R1 near 215 ohm and each follower at 1.0 mA, the OTA pair bodies at
+       vdd and lighter load degeneration (the note on the noise figure at
+       ff_hot_lowv). A bias that tracks the poly resistors was not needed.
+     - Rows ``nf`` and ``gain`` at every corner, on the extracted LNA.
+   * - D2
+     - Magic's MIM generator cuts a capacitor above 30 um to 30 um with only a
+       warning. With XCc, XCcg and XCcas cut, a probe at ff_hot moved the best
+       trim code from 10 to 15 and took 0.9 dB of LNA gain.
+     - serious
+     - Every capacitor above 30 um is several instances of at most 30 by 30
+       um, in every block. Bottom plates go on the quieter node (the CS gate
+       for XCc, the outputs for the TIA's Miller capacitors). The layout
+       script checks each generated cell against its request and ``make
+       layout`` stops on any line on stderr.
+     - ``make layout`` in CI; LVS of the drawn LNA in
+       ``signoff/wurx_lna.toml``.
+   * - D3
+     - The tia_loop bench fed the TIA through 10 pF where Cdc is 4.46 pF at
+       ff_hot. With the real value the differential margin at ff_hot was 61.2
+       degrees against the 60 degree limit.
+     - serious
+     - The bench drives the TIA from both followers with R1, Cdc and their
+       bias, and the mixer switches held in one phase. The zero resistor is
+       near 400 ohm, which puts the Miller zero near the crossover.
+     - Rows ``tia_pm_dm`` and ``tia_pm_cm`` at every corner with both loads;
+       the planted fault on the Miller capacitors fails ``tia_pm_dm``.
+   * - D4
+     - The balance bench read the trim's half-path gains from the LNA
+       outputs with both followers active, which is the imbalance the rows
+       judge.
+     - serious
+     - The trim reads the CG-only and CS-only gains with test_cg and test_cs
+       asserted, as the AC current into the TIA inputs at 917 MHz with the
+       mixer held in one phase, in the same ngspice run as the 16-code sweep.
+       The per-code table is the same reading on the extracted LNA at tt.
+     - Rows ``trim_choice`` and ``trim_range`` over 30 samples at every
+       corner.
+   * - D5
+     - The p-well junctions of the body-tied follower devices were missing.
+       A probe put 52 fF on fo and lowered the follower's loop margin at
+       ss_cold from 62.7 to 56.4 degrees.
+     - moderate
+     - The junctions are carried as capacitors to vdd at their largest corner
+       value beside the wire loads, because the kit's junction model stalled
+       the transient benches (the note on the follower p-well junction).
+     - Row ``fvf_pm`` at every corner; rows ``gain`` and ``wakeup``.
+   * - D6
+     - XMN100C of the bias block sat in triode at every corner. The TIA's
+       input and CMFB pairs kept 63 and 43 mV at ff_hot_lowv.
+     - moderate
+     - The bias cascode's gate moved to the 11/18 tap with a matching finger
+       on the reference; the OTA pair bodies at vdd and half the load
+       degeneration (the note on headroom at low supply).
+     - Project row ``saturation``: the least Vds - Vdsat of the signal-path
+       devices over trim codes 0, 8 and 15, at least 0 mV at every corner.
+   * - D7
+     - At three crossing corners a wake_cm figure of 0.02 to 0.5 mV was taken
+       as a value without its unit prefix.
+     - minor
+     - ``cm_offset_mv`` is listed in the wakeup bench's ``as_printed``.
+     - Project row ``wake_cm`` at every corner.
+   * - Frozen currents
+     - ``reset`` clears ngspice's save list, so in the wake-up run every
+       device current was written as one constant and the wakeup row judged
+       the baseband common mode alone.
+     - serious
+     - The bench saves its vectors again after ``reset``, and the wake-up
+       measurement refuses a current that never moves.
+     - Row ``wakeup`` at every corner; tests of the wake-up measurement.
+
+Review of the changed plan
+--------------------------
+
+The plan with the changes above (fifth corner, followers at 1.0 mA with R1
+near 215 ohm, follower well estimate, TIA compensation, bias cascode, split
+capacitors, drawn LNA, trim reading, crossings) was read by a reviewer who had
+only the specification and the changed plan, and who could run the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - On the extracted LNA with 20 fixed Rcs units, the balance bench at
+       ff_hot_lowv put the best code at 15 in 13 of 30 samples, so
+       ``trim_range`` was 0. Over the five corners the best codes ran from 3
+       (ss_hot) to 15 (ff_hot_lowv). The CS current falls with the supply,
+       because the CS device's drain follows its cascode gate at vdd while
+       its diode does not.
+     - serious
+     - The fixed part of Rcs is 19 units, which moves every code down by one
+       leg unit. The best codes now run from 2 to 14.
+     - Row ``trim_range`` over 30 samples at every corner.
+   * - V2
+     - At ff_hot_lowv the trimmed phase error climbs about 1.2 degrees a code
+       near the top of the range and reaches 9.65 degrees in one sample,
+       against the 10 degree limit.
+     - moderate
+     - No change yet. A cascode gate bias that does not follow vdd would
+       remove most of the CS current's supply dependence, and with it the
+       high codes at ff_hot_lowv; it changes the drawn LNA and is left for
+       the next revision of the block.
+     - Row ``balance_phase`` over 30 samples at every corner; the balance
+       bench prints the phase at every code.
+   * - V3
+     - A tester cannot read the AC current into the TIA inputs. With the LO
+       held, the 917 MHz reading does not reach bb_p and bb_n.
+     - serious for production
+     - The reading is a stand-in for the specification's baseband reading
+       until the model reads the half-path gains at the baseband outputs with
+       the LO running. The internal reading tracks the LNA outputs within
+       about 0.01 dB at code 8 in every sample.
+     - Open: listed with the model in ``signoff/pending``.
+   * - V4
+     - Measured CPU time puts the five-corner models configuration near 180
+       CPU minutes (wakeup 13 minutes a corner), above the plan's 120.
+     - moderate
+     - The wake-up bench runs with a 50 ps step limit, which the wake-up
+       figures do not notice; CI prints its time.
+     - The run time that ``.ci/run`` prints.
+   * - V5
+     - A lower R1 raises the OTA's noise gain 1 + R2 / (R1 + Ron), from
+       about 3.2 to 4.8. What falls is the OTA noise referred to the R1
+       input. The back-end gain is about 7.7 dB, not 2.9 dB.
+     - minor
+     - The design notes give the corrected reasoning and budget.
+     - Rows ``nf``, ``gain`` and ``i_active``.
