@@ -54,11 +54,11 @@ Design notes, with the places where the circuit departs from its plan, are in do
 | Block | File | Function |
 |---|---|---|
 | wurx_bias | ip/wurx_bias.spice | Mirrors the 10 uA reference into every branch, sets the CG gate from a one-finger replica over 15 sink units, makes vcm near 0.5 V, gates everything off when en is low, and makes a fast-settle pulse of about 0.3 us after en rises |
-| wurx_lna | ip/wurx_lna.spice | CG stage at 1.5 mA with a 330 ohm poly sink at rf_in near 0.5 V, cascoded CS stage near 3.8 mA biased through a x8 current multiplier, CS load as a fixed poly resistor with four binary-weighted switched legs |
-| wurx_fvf | ip/wurx_fvf.spice | Flipped voltage follower with AC-coupled input, series mute switch after the follower, a dummy load that holds its load while muted, R1 and a DC-blocking capacitor |
+| wurx_lna | ip/wurx_lna.spice, layout/wurx_lna.tcl | CG stage at 1.5 mA with a 330 ohm poly sink at rf_in near 0.5 V, cascoded CS stage near 3.8 mA biased through a x8 current multiplier, Rcg and the CS load (19 fixed units and four binary-weighted switched legs of 1, 2, 4 and 8 units) from one array of equal poly units. Drawn, and simulated from its extraction |
+| wurx_fvf | ip/wurx_fvf.spice | Flipped voltage follower at 1.0 mA with AC-coupled input, series mute switch after the follower, a dummy load that holds its load while muted, R1 near 215 ohm and a DC-blocking capacitor |
 | wurx_lobuf | ip/wurx_lobuf.spice | Gated inverter chains that drive the switch gates rail to rail, held low in power-down |
 | wurx_mixer | ip/wurx_mixer.spice | Four lvt NMOS switches with source and drain at vcm |
-| wurx_tia | ip/wurx_tia.spice | Fully differential two-stage Miller OTA with a PMOS input pair, R2 near 1.1 kohm, C2 14.5 pF, C1 1.8 pF, resistive CMFB to vcm, and pull-ups that free the first stage when the outputs start at vdd |
+| wurx_tia | ip/wurx_tia.spice | Fully differential two-stage Miller OTA with a PMOS input pair, Miller capacitors with a 400 ohm zero resistor, R2 near 1.1 kohm, C2 14.5 pF, C1 1.8 pF, resistive CMFB to vcm, and pull-ups that free the first stage when the outputs start at vdd |
 
 ip/wurx_fe.spice is the top level. It wires the blocks and is included by the testbenches.
 
@@ -79,7 +79,7 @@ ip/wurx_fe.spice is the top level. It wires the blocks and is included by the te
 
 ## Testbenches
 
-Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot and ff_hot unless its row names fewer corners.
+Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv unless its row names fewer corners. The LNA in every bench is its capacitance-only extraction, and the benches read it by its nets, never by device names.
 
 | Bench | What it runs |
 |---|---|
@@ -87,16 +87,18 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot and f
 | conv_gain | 1.5 us transient of the whole macro at -50 dBm, 917 MHz RF, 915 MHz LO, gain from a 1 us Fourier window; also the switch overdrive |
 | receive | 3.2 us transient from power-down, gain 2 us after en rises (tt) |
 | nf | .noise of the whole macro at fLO and its odd harmonics up to 7 fLO, folded by 1/n^2, and a static .noise of R1, the mixer and the TIA at 2 MHz |
-| balance | one AC run a mismatch sample over the 16 trim codes, the trim procedure, imbalance after trim and at the default code, phase at every code |
+| balance | one ngspice run a mismatch sample: the 16 trim codes with both followers active, then the trim procedure's readings with test_cg and test_cs asserted; imbalance after trim and at the default code, phase at every code |
 | wakeup | a reference run from the enabled operating point, then a 3 us run from power-down with both outputs pulled to vdd, en rising at 0.1 us |
 | supply, pd_current | short transients of the active and the power-down current |
-| tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads |
+| tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads; the TIA is driven by both followers with R1 and Cdc and the mixer held in one phase |
 | bias_start | enable step and slow supply ramp of the bias block, loaded by the real blocks with an ammeter in each bias line |
 | lna_gain | LNA output gains, mute shift and CS gain per code at 917 MHz |
+| saturation | least Vds - Vdsat of every signal-path device at trim codes 0, 8 and 15; the LNA's devices are found by their nets in the netlist |
+| trim_table | no row: the per-code CS reading of the trim at tt, run by `make table` |
 
 The noise figure is a cascade estimate from .noise, because ngspice has no periodic noise analysis. The source resistor is held at 290 K through its dtemp at every corner.
 
-Until the Verilog-A model exists, the half-path gains on which the balance bench runs the trim procedure are the LNA's own output gains at 917 MHz, and the per-code CS gain table (wurx/data/cs_gain_table.csv, written by `make table`) comes from the LNA schematic at tt. The bench prints a note saying so.
+The trim procedure reads the CG-only gain with test_cg asserted and the CS-only gain with test_cs asserted. Until the Verilog-A model reads them at the baseband outputs, the balance bench takes them as the AC current into the TIA inputs at 917 MHz with the mixer held in one phase, through the mute switch, R1 and Cdc, in the same ngspice run as the 16-code sweep. A tester cannot read that current, so this stands in for the specification's reading, and the bench prints a note saying so. The per-code table (wurx/data/cs_gain_table.csv, written by `make table`) is the same CS-only reading on the extracted LNA at tt.
 
 ## Not applicable
 
@@ -111,6 +113,6 @@ make typical
 make test
 ```
 
-`make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make layout` draws the LNA into build/layout (every simulation target draws it first). `make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off of signoff/wurx.toml (`make signoff CONFIG=signoff/wurx_lna.toml` that of the drawn LNA), `make crossings` runs the crossing corners outside CI and writes doc/crossings.md, and `.ci/run` is what CI runs.
 
-The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. `signoff run signoff/wurx.toml` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. `signoff run signoff/wurx.toml` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, signoff/pending, which CI prints.
