@@ -38,6 +38,7 @@ CROSSING_CONFIG = crossings/wurx_crossings.toml
 CROSSING_CORNERS = ff_cold tt_rc_high tt_rc_low sf fs ss_cold_highv
 CROSSING_BENCHES = s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf balance saturation
 CROSSING_RUNS = build/crossings
+CROSSING_JOBS ?= 3
 CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 1 --samples 3
 
 crossings: layout
@@ -45,7 +46,7 @@ crossings: layout
 	mkdir -p $(CROSSING_RUNS)
 	git rev-parse HEAD > $(CROSSING_RUNS)/commit
 	git status --porcelain --untracked-files=no > $(CROSSING_RUNS)/changes
-	$(MAKE) -j 3 $(addprefix crossing-,$(CROSSING_CORNERS))
+	$(MAKE) -j $(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_CORNERS))
 	$(PYTHON) -m wurx.crossings $(CROSSING_RUNS) doc/crossings.md $(CROSSING_CONFIG) $(CROSSING_BENCHES)
 
 # a missed row makes signoff sim exit 1, so its status is kept and the generator reads the results

@@ -1,33 +1,74 @@
 # Design notes
 
-The macro follows the plan in "Wake-up receiver front end: architecture" with the fixes of its design review. This note lists where the first transistor-level cut departs from that plan, and why. Figures are from the schematic, from `signoff run signoff/wurx.toml` on commit b496593 unless a note in doc/failures is named for them, with the bench beside each.
+The macro follows the plan in "Wake-up receiver front end: architecture" with the fixes of its design reviews (doc/design_review.rst). This note lists where the circuit departs from that plan, and why. Unless a note in doc/failures is named, figures come from `signoff run signoff/wurx.toml` on commit f95d160, with the LNA simulated from its capacitance-only extraction and every other block from its schematic, and the bench is named beside each.
 
 ## Gain
-The plan's LNA gain of 2 gm1 Rcg (22.9 dB) leaves out the output resistance of the CG device, about 2.9 kohm beside Rcg, which costs about 1.1 dB. The LNA gives 21.9 dB at tt, 23.0 dB at ss_cold, 22.6 dB at ss_hot and 20.4 dB at ff_hot (lna_gain). Raising Rcg was tried and dropped, because the CG device then runs short of headroom at ss_hot. R2 is about 1.1 kohm instead of 1 kohm, which makes up the loss at the LO edges. The conversion gain is 24.3 dB at tt, 25.3 dB at ss_cold, 24.2 dB at ss_hot and 22.3 dB at ff_hot (conv_gain).
+The plan's LNA gain of 2 gm1 Rcg (22.9 dB) leaves out the output resistance of the CG device, about 2.9 kohm beside Rcg, which costs about 1.1 dB. R2 is about 1.1 kohm instead of 1 kohm, which makes up the loss at the LO edges.
+
+R1 is about 215 ohm instead of the plan's 380 ohm, for the noise figure at ff_hot_lowv (below). With the mute switch and the mixer switch, R1 + Ron is near 290 ohm, so the back end gives (2/pi) R2 / (R1 + Ron), about 7.7 dB, against the plan's 2.9 dB. The conversion gain is therefore 28.1 dB at tt, 28.9 dB at ss_cold, 27.5 dB at ss_hot, 26.2 dB at ff_hot and 25.2 dB at ff_hot_lowv (conv_gain). The baseband output at -50 dBm is about 18 to 28 mV, far below the output swing, but the larger gain leaves less room for large inputs, which the IIP3 on the model will show.
+
+## Noise
+At ff_hot_lowv the first cut gave 9.07 dB against the 9 dB limit. The back end was the largest term, and in it R1, the OTA's input pair and R2. A lower R1 lowers its own noise and the OTA noise referred to the R1 input, which scales as (R1 + Ron + R2) / R2, although the OTA's noise gain 1 + R2 / (R1 + Ron) rises from about 3.2 to about 4.8. Each follower now runs at 1.0 mA, and the OTA pair's bodies sit at vdd, which lifts its tail out of near-triode at ff_hot_lowv and raises the loop gain (the note on the noise figure at ff_hot_lowv). A bias that tracks the poly resistors was not needed.
+
+The noise figure is 6.10 dB at tt, 5.08 dB at ss_cold, 6.89 dB at ss_hot, 7.45 dB at ff_hot and 7.94 dB at ff_hot_lowv (nf).
+
+The nf bench splits the cascade at the R1 inputs. Everything ahead of R1 (source, bond wire, LNA, followers, mute switches and bias) comes from .noise of the whole macro at fLO and at 3, 5 and 7 fLO, folded by 1/n^2 with both sidebands. Harmonics above 7 fLO are counted at the 7 fLO level. R1, the switches, the TIA and the LO buffer come from a static .noise run at 2 MHz, in which Cdc is bypassed by 1 uF so that the TIA sees the source of R1 + Ron that it sees through the commutating switches in operation. An extracted LNA is counted as one noise group, because its devices are renumbered.
 
 ## Followers
-- Each follower runs at 0.75 mA instead of 0.5 mA, with XM1, XM2 and the current source scaled together, because the followers' noise was 1.8 of the noise factor at ff_hot (the note on the noise figure at ff_hot). The followers now take 1.5 mA in all.
+- Each follower runs at 1.0 mA instead of 0.5 mA, with XM1, XM2 and the current source scaled together. The followers take 2.0 mA in all.
 - The mirror gates of the follower's current source and replica sit behind 9 kohm and 0.2 pF, which keeps the bias block's noise out of the follower current.
-- A dummy load (a copy of the mute switch, a resistor and 2 pF to vss) is switched onto the follower output while it is muted. Without it the muted follower's input admittance moves and the half-path gains shift by 0.12 dB. It carries no DC.
+- A dummy load (a copy of the mute switch, a resistor and 2 pF to vss) is switched onto the follower output while it is muted, so the LNA sees the same load in every mode. It carries no DC. The mute shift is at most 0.023 dB (lna_gain).
+- The follower device and its replica sit in their own p-wells over deep n-well. Their well junctions are carried as capacitors to vdd at the largest corner value (83 fF and 17 fF), because the kit's junction model stalled the transient benches (the note on the follower p-well junction). The follower's loop margin is 58.8 degrees at worst, at ss_cold (fvf_loop).
 
 ## TIA
-- The first-stage NMOS loads are twice as wide and each sits on about 200 ohm of poly, which lowers their noise current. Together with the wider input pair this took the back end's share of the noise factor at ff_hot from 4.44 to 2.71 (nf, and the note on the noise figure at ff_hot). The CMFB diodes use the same units, so the mirror ratio of 16 holds at every corner.
-- Each first-stage node has a 25 uA PMOS pull-up, and the loads follow the CMFB amplifier. With both outputs at vdd the pair is cut off, the loads turn off and the pull-ups lift the first stage, so the TIA cannot latch with its outputs at vdd.
-- The input pair is 960 um wide at 0.6 mA a side, near moderate inversion.
-- The output common mode lies within 3 mV of vcm at every corner.
+- The Miller capacitors have a zero resistor near 400 ohm, about twice 1/gm of the output device, which puts the zero near the crossover. The loop bench drives the TIA from both followers with R1 and Cdc and the mixer held in one phase, the source it has in operation. The margins are 84.6 degrees differential and 61.4 degrees common mode at worst (tia_loop, and the note on the TIA loop source).
+- The first-stage NMOS loads are degenerated by about 100 ohm (eight 800 ohm units in parallel), the CMFB diodes by two of the same units in series, so the mirror ratio of 16 holds at every corner.
+- Each first-stage node has a 25 uA PMOS pull-up, and the loads follow the CMFB amplifier, so the TIA cannot latch with its outputs at vdd.
+- The input pair is 960 um wide at 0.6 mA a side, near moderate inversion, with its bodies at vdd.
+
+## Bias
+The first mirror's cascode takes its gate from the 11/18 tap of the vcm divider, and the reference diode has a matching cascode finger, so both mirror devices see the same drain voltage and every device of the mirror is saturated at every corner (the note on headroom at low supply). The least saturation margin of the signal-path devices is 29 mV, the LNA's cascode at trim code 15 at ss_hot (saturation).
 
 ## LNA bias and trim
-The CS gate was first biased from one 5/0.15 um diode finger mirrored 74:1 into the CS device. Its threshold mismatch moved the CS/CG gain ratio by 0.39 dB per sigma (the sensitivity runs in the note on the best trim code), and over 30 mismatch samples the best trim code ran from 0 to 9 at ss_hot. The 50 uA of ib_cs is now multiplied by 8 inside the LNA (a long NMOS pair and a PMOS mirror) into an 8-finger diode at the CS device's finger density. This adds about 0.4 mA to the LNA. The multiplier's 320 um PMOS output is 1 um long and is the only off device in its path in power-down, and the vdd_rf share of pd_current at ff_hot stayed at 0.29 uA. The change brings the estimated ratio mismatch to 0.19 dB rms at tt. Over 30 samples the best code now lies between 3 and 11 at every corner (balance).
+The 50 uA of ib_cs is multiplied by 8 inside the LNA into an 8-finger diode at the CS device's finger density, which holds the CS/CG gain ratio's mismatch near 0.19 dB rms (the note on the trim range over mismatch).
 
-The trim legs are as planned in kind: a fixed 185 ohm poly resistor with four binary-weighted legs of 3.71 kohm, 1.86 kohm, 928 ohm and 464 ohm, each with its own PMOS switch at vdd_rf. Code 8 gives about 138 ohm, and the range is about -2.0 to +2.1 dB around code 8 in steps of 0.20 to 0.33 dB.
+Rcg, the fixed part of Rcs and the four trim legs are units of one array, each 0.69 by 6.72 um and near 3.69 kohm: Rcg is 9 units in parallel (410 ohm), the fixed Rcs 19 (194 ohm), and the legs 1, 2, 4 and 8 units, each with its own PMOS switch at vdd_rf. A higher code turns more legs off. Code 8 gives about 142 ohm. The per-code CS reading rises by 0.17 to 0.31 dB a code (wurx/data/cs_gain_table.csv).
 
-## Noise estimate
-The nf bench splits the cascade at the R1 inputs. Everything ahead of R1 (source, bond wire, LNA, followers, mute switches and bias) comes from .noise of the whole macro at fLO and at 3, 5 and 7 fLO, folded by 1/n^2 with both sidebands. Harmonics above 7 fLO are counted at the 7 fLO level. R1, the switches, the TIA and the LO buffer come from a static .noise run at 2 MHz, in which Cdc is bypassed by 1 uF so that the TIA sees the source of R1 + Ron that it sees through the commutating switches in operation. A static run of the followers at 2 MHz would count their flicker noise and the bias noise at the IF, which the mixer moves away in operation.
+The CS current follows the supply. Its cascode's gate is at vdd, so the CS device's drain sits near vdd less one Vgs while its diode sits at one Vgs, and channel-length modulation of the 0.15 um device moves the CS/CG ratio by about 0.9 dB between 1.89 and 1.71 V at ff and 85 C. With 20 fixed units the best code reached 15 at ff_hot_lowv. With 19, over 30 mismatch samples a corner, the best codes run from 2 (ss_hot) to 14 (ff_hot_lowv), and the least distance from either end is 1 code (balance). The same dependence puts the trimmed phase error at ff_hot_lowv up to 9.65 degrees against the 10 degree limit. A cascode gate that does not follow vdd would remove it, and is the next change to the LNA.
+
+The trim reads the CG-only and CS-only gains with test_cg and test_cs asserted, as the AC current into the TIA inputs at 917 MHz with the mixer held in one phase, in the same ngspice run as the 16-code sweep. A tester cannot read that current. The specification's reading, at the baseband outputs with the LO running, comes with the model.
+
+## Drawn LNA
+layout/wurx_lna.tcl draws the LNA on the kit's generators in about 402 by 80 um (32,155 um2). The upper row holds the decoupling and coupling capacitors over the bias and RF devices, the load array with the trim switches beside it, and the cascode decoupling. The lower row holds the logic, the bias multiplier, the CG device with a dummy finger on each side, and the CS device interdigitated with its diode (74 and 8 fingers of 5 um, a dummy at each end). Every RF device has a guard ring, and every substrate tap is on vss. The DC devices (the multiplier and the trim switches) and the cascode are drawn in fewer, wider fingers, which brings the extraction to 177 MOS devices and keeps the transient benches about 1.8 times as long as with the schematic. The script checks every generated cell against what it asked for, so a MIM capacitor cut to 30 um stops the build.
+
+The extraction holds 1.82 pF of wiring capacitance (signoff run of signoff/wurx_lna.toml, the same commit). The largest nets are g_cs and rf_in, but 225 fF of each is the capacitance between them, beside the 5 pF coupling capacitor. To ground, rf_in has about 27 fF, g_cs 97 fF, cs_d about 140 fF, out_cg 41 fF and out_cs 52 fF.
+
+## Schematic against extracted LNA
+The figures below are the same benches on the LNA schematic (`signoff sim signoff/wurx.toml s11 lna_gain nf conv_gain fvf_loop tia_loop balance --schematic --samples 5`, commit f95d160) and on the extracted LNA (the signoff run). Balance figures are the worst of mismatch samples 1 to 5 in both. The TIA's margins did not move.
+
+| Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv |
+|---|---|---|---|---|---|---|
+| s11, dB | schematic | -18.52 | -17.92 | -14.15 | -18.81 | -18.49 |
+| | extracted | -17.38 | -16.82 | -13.61 | -17.68 | -17.40 |
+| gain, dB | schematic | 28.35 | 29.24 | 27.94 | 26.50 | 25.42 |
+| | extracted | 28.05 | 28.89 | 27.54 | 26.24 | 25.17 |
+| nf, dB | schematic | 6.00 | 5.02 | 6.73 | 7.32 | 7.80 |
+| | extracted | 6.10 | 5.08 | 6.89 | 7.45 | 7.94 |
+| fvf_pm, deg | schematic | 56.4 | 55.7 | 56.9 | 60.8 | 61.0 |
+| | extracted | 59.3 | 58.8 | 59.5 | 63.0 | 63.1 |
+| balance_phase, deg | schematic | 1.88 | 2.04 | 0.94 | 2.10 | 3.79 |
+| | extracted | 4.92 | 3.48 | 2.49 | 3.85 | 8.42 |
+| balance_gain, dB | schematic | 0.18 | 0.18 | 0.03 | 0.14 | 0.14 |
+| | extracted | 0.16 | 0.11 | 0.19 | 0.12 | 0.19 |
+| trim_range, codes | schematic | 6 | 5 | 2 | 6 | 3 |
+| | extracted | 5 | 5 | 3 | 5 | 1 |
+
+The phase error grows most, because the extraction puts more capacitance on the CS side (cs_d and out_cs) than on out_cg. The follower's margin rises with the extracted LNA's output capacitance at its input.
 
 ## Supply current at tt
 | Supply | Current | Plan |
 |---|---|---|
-| vdd_rf (LNA) | 5.73 mA | 5.5 mA |
-| vdd_bb (followers, TIA, bias) | 3.79 mA | 3.3 mA, with the followers at 1.0 mA |
+| vdd_rf (LNA) | 5.79 mA | 5.5 mA |
+| vdd_bb (followers, TIA, bias) | 4.49 mA | 3.3 mA, with the followers at 1.0 mA |
 | vdd_lo (LO buffers) | 0.57 mA | 1.5 mA |
-| Total | 10.09 mA (supply) | 10.3 mA, limit 12 mA |
+| Total | 10.86 mA (supply) | 10.3 mA, limit 12 mA |
