@@ -4,7 +4,7 @@ Usage: python3 doc/plots.py RUN_FOLDER LABEL
 
 RUN_FOLDER is the spec folder of a run (build/signoff/wurx/spec after
 `signoff run signoff/wurx.toml`), and LABEL names that run in each title.
-Every figure is from the schematic.
+LABEL must say which netlists the run simulated (schematic or extracted).
 """
 
 import sys
@@ -23,7 +23,7 @@ from wurx.settle import moving_average  # noqa: E402
 from wurx.spicedata import read_wrdata  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "plots"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_lowv"]
 
 
 def figure(title):
@@ -40,7 +40,7 @@ def save(fig, name):
 
 
 def s11(run, label):
-    fig, axis = figure(f"S11 with bond wire and pad (schematic, {label})")
+    fig, axis = figure(f"S11 with bond wire and pad ({label})")
     for corner in CORNERS:
         frequency, (value,) = read_wrdata(run / "s11" / corner / "s11.dat", 1)
         axis.plot(frequency / 1e6, value, label=corner)
@@ -53,7 +53,7 @@ def s11(run, label):
 
 def per_corner(run, label, bench, title, ylabel, trace):
     """One smoothed trace a corner against time, from each corner's wrdata file of the bench."""
-    fig, axis = figure(f"{title} (schematic, {label})")
+    fig, axis = figure(f"{title} ({label})")
     for corner in CORNERS:
         time, value = trace(run / bench / corner)
         axis.plot(time * 1e6, moving_average(time, value, 4 / 915e6), label=corner)
@@ -80,7 +80,7 @@ def wakeup(run, label):
 
 
 def tia_loop(run, label):
-    fig, axis = figure(f"TIA loop gain, specified load (schematic, {label})")
+    fig, axis = figure(f"TIA loop gain, specified load ({label})")
     for name, style in (("dm", "-"), ("cm", "--")):
         frequency, (vx, i2) = read_wrdata(run / "tia_loop" / "tt" / f"loop_{name}.dat", 2, complex_values=True)
         gain = loop_gain(vx, i2)

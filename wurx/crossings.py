@@ -198,7 +198,7 @@ def render(corners, results, commands, commit, changes):
         lines.append(f"- {entry['row']} at {name}: {figure} against {entry['limit']} ({entry['status']})")
     if not misses:
         lines.append("None: every row met its limit at every crossing.")
-    lines += ["", "## Commands", "", "Each corner is one run, three at a time:", ""]
+    lines += ["", "## Commands", "", "Each corner is one run, with the corners run side by side:", ""]
     lines += [f"- `{commands[name]}`" for name in names]
     lines.append("")
     return "\n".join(lines)

@@ -19,33 +19,42 @@ wurx is the analog front end of a duty-cycled 915 MHz wake-up receiver, built as
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from `signoff run signoff/wurx.toml` on commit b496593, at tt, ss_cold, ss_hot and ff_hot. Its verdict was SIGNOFF OPEN: every transistor row is met, and the model's row waits for the Verilog-A model, as signoff/pending says. Balance rows run 30 mismatch samples a corner. The last two rows are the project's own.
+The figures below are from `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` on commit f95d160, at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads. The front end's verdict was SIGNOFF OPEN: every transistor row is met, and the model's row waits for the Verilog-A model, as signoff/pending says. The drawn LNA's verdict was SIGNOFF PASS, with zero DRC errors, an LVS match and the planted layout fault caught. Balance rows run 30 mismatch samples a corner. The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11 from 800 to 1000 MHz, with bond wire and pad | at most -10 | -14.042 | dB | ss_hot | -18.447 | -14.042 | met on the schematic |
-| Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 22.28 | dB | ff_hot | 22.28 | 25.323 | met on the schematic |
-| Conversion gain 2 us after enable, from power-down | at least 20 | 24.321 | dB | tt | 24.321 | 24.321 | met on the schematic |
-| Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 8.4423 | dB | ff_hot | 5.6536 | 8.4423 | met on the schematic |
-| LNA output gain imbalance after trim, magnitude | at most 1 | 0.1445 | dB | ss_cold sample 9 | 0.0027 | 0.1445 | met on the schematic |
-| LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 2.365 | deg | ss_hot sample 15 | 0.022 | 2.365 | met on the schematic |
-| LNA output gain imbalance at the default code | at most 1 | 1.2216 | dB | ss_hot sample 8 | 0.0036 | 1.2216 | missed on the schematic (stretch) |
-| LNA output phase error at the default code | at most 10 | 0.908 | deg | ss_hot sample 8 | 0.006 | 0.908 | met on the schematic (stretch) |
-| Code chosen from the half-path gains against the best code of a 16-code sweep | at most 1 | 1 | codes | ss_cold sample 9 | 0 | 1 | met on the schematic |
-| Distance of the best code from either end of the trim range | at least 1 | 3 | codes | ss_hot sample 8 | 3 | 7 | met on the schematic |
-| Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.4192 | us | ss_cold | 0.1328 | 0.4192 | met on the schematic |
-| Active supply current, bench reference excluded | at most 12 | 10.094 | mA | tt | 10.094 | 10.094 | met on the schematic |
-| Power-down supply current, bench reference excluded | at most 2 | 0.37653 | uA | ff_hot | 0.37653 | 0.37653 | met on the schematic |
-| TIA differential loop phase margin | at least 60 | 69.65 | deg | ff_hot | 69.65 | 82.32 | met on the schematic |
-| TIA common-mode loop phase margin | at least 45 | 52.11 | deg | ff_hot | 52.11 | 57.88 | met on the schematic |
-| Flipped voltage follower loop phase margin | at least 45 | 62.68 | deg | ss_cold | 62.68 | 66.66 | met on the schematic |
-| Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.17861 | us | ss_hot | 0 | 0.17861 | met on the schematic |
+| S11 from 800 to 1000 MHz, with bond wire and pad | at most -10 | -13.613 | dB | ss_hot | -17.682 | -13.613 | met, extracted LNA |
+| Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 25.168 | dB | ff_hot_lowv | 25.168 | 28.888 | met, extracted LNA |
+| Conversion gain 2 us after enable, from power-down | at least 20 | 28.051 | dB | tt | 28.051 | 28.051 | met, extracted LNA |
+| Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 7.9366 | dB | ff_hot_lowv | 5.0837 | 7.9366 | met, extracted LNA |
+| LNA output gain imbalance after trim, magnitude | at most 1 | 0.3034 | dB | ss_cold sample 27 | 0.0017 | 0.3034 | met, extracted LNA |
+| LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 9.65 | deg | ff_hot_lowv sample 27 | 0.002 | 9.65 | met, extracted LNA |
+| LNA output gain imbalance at the default code | at most 1 | 1.5255 | dB | ff_hot_lowv sample 27 | 0.0039 | 1.5255 | missed (stretch), extracted LNA |
+| LNA output phase error at the default code | at most 10 | 4.504 | deg | ss_hot sample 8 | 1.835 | 4.504 | met (stretch), extracted LNA |
+| Code chosen from the half-path gains against the best code of a 16-code sweep | at most 1 | 1 | codes | tt sample 1 | 0 | 1 | met, extracted LNA |
+| Distance of the best code from either end of the trim range | at least 1 | 1 | codes | ff_hot_lowv sample 3 | 1 | 7 | met, extracted LNA |
+| Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.7755 | us | ss_hot | 0.2363 | 0.7755 | met, extracted LNA |
+| Active supply current, bench reference excluded | at most 12 | 10.859 | mA | tt | 10.859 | 10.859 | met, extracted LNA |
+| Power-down supply current, bench reference excluded | at most 2 | 0.37594 | uA | ff_hot | 0.37594 | 0.37594 | met, extracted LNA |
+| TIA differential loop phase margin | at least 60 | 84.63 | deg | ff_hot_lowv | 84.63 | 104.9 | met, extracted LNA |
+| TIA common-mode loop phase margin | at least 45 | 61.43 | deg | ff_hot | 61.43 | 77.33 | met, extracted LNA |
+| Flipped voltage follower loop phase margin | at least 45 | 58.76 | deg | ss_cold | 58.76 | 63.13 | met, extracted LNA |
+| Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.18367 | us | ss_hot | 0 | 0.18367 | met, extracted LNA |
 | Conversion gain of the Verilog-A model against the transistors | at most 1 |  | dB |  |  |  | not measured |
 | Input third-order intercept on the model | at least -12 |  | dBm |  |  |  | not measured (stretch) |
-| LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.012872 | dB | ff_hot | 0.0048062 | 0.012872 | met on the schematic |
-| Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 2.334 | mV | ff_hot | 0.288 | 2.334 | met on the schematic |
+| LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.02275 | dB | ff_hot_lowv | 0.0074123 | 0.02275 | met, extracted LNA |
+| Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 6.323 | mV | ss_hot | 2.771 | 6.323 | met, extracted LNA |
+| Least Vds - Vdsat of the signal-path devices, trim codes 0, 8 and 15 | at least 0 | 29.38 | mV | ss_hot | 29.38 | 116.22 | met, extracted LNA |
 
-The plots in doc/plots come from the same run (schematic): S11 at every corner (s11.png), the baseband output at -50 dBm (conv_gain.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py build/signoff/wurx/spec LABEL` writes them again after a run.
+The drawn LNA's own configuration:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S11 from 800 to 1000 MHz on the extracted LNA, with bond wire and pad | at most -10 | -13.613 | dB | ss_hot | -17.682 | -13.613 | met |
+
+The LNA is about 402 by 80 um (32,155 um2) with 1.82 pF of wiring capacitance in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). doc/design.md lists the figures that moved between the LNA's schematic and its extraction. doc/crossings.md holds the crossing corners, run outside CI by `make crossings`.
+
+The plots in doc/plots come from the same run (LNA extracted): S11 at every corner (s11.png), the baseband output at -50 dBm (conv_gain.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py build/signoff/wurx/spec LABEL` writes them again after a run.
 
 Design notes, with the places where the circuit departs from its plan, are in doc/design.md. The design review table is doc/design_review.rst, and doc/failures holds a short note for each design failure met on the way.
 
