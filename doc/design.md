@@ -44,7 +44,7 @@ layout/wurx_lna.tcl draws the LNA on the kit's generators in about 402 by 80 um 
 The extraction holds 1.82 pF of wiring capacitance (signoff run of signoff/wurx_lna.toml, the same commit). The largest nets are g_cs and rf_in, but 225 fF of each is the capacitance between them, beside the 5 pF coupling capacitor. To ground, rf_in has about 27 fF, g_cs 97 fF, cs_d about 140 fF, out_cg 41 fF and out_cs 52 fF.
 
 ## Schematic against extracted LNA
-The figures below are the same benches on the LNA schematic (`signoff sim signoff/wurx.toml s11 lna_gain nf conv_gain fvf_loop tia_loop balance --schematic --samples 5`, commit f95d160) and on the extracted LNA (the signoff run). Balance figures are the worst of mismatch samples 1 to 5 in both. The TIA's margins did not move.
+The figures below are the same benches on the LNA schematic (`signoff sim signoff/wurx.toml s11 lna_gain nf conv_gain fvf_loop tia_loop balance --schematic --samples 5`, commit f95d160) and on the extracted LNA (the signoff run). Balance figures are the worst of mismatch samples 1 to 5 in both. The TIA's margins did not move. The wakeup, receive, supply, pd_current, bias_start and saturation benches were not run on the LNA schematic for this comparison.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv |
 |---|---|---|---|---|---|---|
