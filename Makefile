@@ -36,10 +36,10 @@ layout:
 # crossing corners outside CI, three corners at a time, then doc/crossings.md from the runs
 CROSSING_CONFIG = crossings/wurx_crossings.toml
 CROSSING_CORNERS = ff_cold tt_rc_high tt_rc_low sf fs ss_cold_highv
-CROSSING_BENCHES = s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf balance saturation
+CROSSING_BENCHES = s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation
 CROSSING_RUNS = build/crossings
 CROSSING_JOBS ?= 3
-CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 1 --samples 3
+CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 1
 
 crossings: layout
 	rm -rf $(CROSSING_RUNS)

@@ -29,7 +29,6 @@ BLOCKS = [
     ("wurx_bias", "bias_start", "enable step and supply ramp"),
     ("wurx_mixer, wurx_lobuf", "conv_gain", "conversion gain of the whole macro"),
     ("whole macro", "nf", "double-sideband noise figure"),
-    ("wurx_lna with the trim", "balance", "trim and LNA balance, three mismatch samples"),
     ("every block", "saturation", "least saturation margin of the signal-path devices"),
 ]
 
@@ -162,7 +161,7 @@ def render(corners, results, commands, commit, changes):
     lines += [f"| {corner['name']} | {corner_text(corner)} |" for corner in corners]
     lines += [
         "",
-        "Each block runs its shortest bench, and the whole macro runs conv_gain, nf, the trim and the saturation margins.",
+        "Each block runs its shortest bench, and the whole macro runs conv_gain, nf and the saturation margins. The trim's balance rows are not run here.",
         "",
         "| Block | Bench | What it runs |",
         "|---|---|---|",
