@@ -1,6 +1,6 @@
 import pytest
 
-from wurx.crossings import corner_results, load_config, main, read_table, read_values, render, verdict
+from wurx.crossings import corner_results, load_config, main, read_table, read_values, render, schematic_cells, verdict
 from wurx.spicedata import DataError
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -158,9 +158,11 @@ def test_whole_run_writes_the_document_and_fails_without_a_figure(project, tmp_p
     (runs / "changes").write_text("")
     for name in ("cold", "skew"):
         (runs / f"{name}.cmd").write_text(f"signoff sim crossings.toml s11 conv_gain --corner {name}\n")
+        (runs / f"{name}.log").write_text(f"row s11, met\nNot a sign-off. Schematic of bias, tia; runs in runs/{name}/spec\n")
     output = tmp_path / "crossings.md"
     assert main([str(runs), str(output), "crossings.toml", "s11", "conv_gain"]) == 1
     text = output.read_text()
+    assert "The cells bias, tia were simulated from their schematics" in text
     assert "- gain at skew: no figure against at least 20 (not measured)" in text
     assert "`signoff sim crossings.toml s11 conv_gain --corner cold`" in text
 
@@ -181,3 +183,14 @@ def test_a_row_with_two_figures_lists_both_in_order(project):
     results = {name: corner_results(project / name, name, rows, ["wakeup"]) for name in ("cold", "skew")}
     text = render(corners, results, {"cold": "a", "skew": "b"}, "c" * 40, [])
     assert "| wakeup | wakeup.t_wake_us | at most 2 | us | 0.134 / 0 | 0 / 0.2 |" in text
+
+
+def test_schematic_cells_come_from_the_log_and_a_missing_line_fails(tmp_path):
+    log = tmp_path / "cold.log"
+    log.write_text("Not a sign-off. Schematic of wurx_tia, wurx_bias and wurx_fvf; runs in build/x/spec\n")
+    assert schematic_cells(log) == ["wurx_bias", "wurx_fvf", "wurx_tia"]
+    log.write_text("row gain, met\n")
+    with pytest.raises(DataError):
+        schematic_cells(log)
+    with pytest.raises(DataError):
+        schematic_cells(tmp_path / "none.log")

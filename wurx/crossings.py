@@ -11,6 +11,7 @@ and the command then exits 1.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -139,7 +140,30 @@ def corner_text(corner):
     return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {rc}"
 
 
-def render(corners, results, commands, commit, changes):
+SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of (.+?); runs in ", re.MULTILINE)
+
+
+def schematic_cells(log):
+    """The cells that a signoff sim run took from their schematics, from its log."""
+    path = Path(log)
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    match = SCHEMATIC.search(path.read_text())
+    if not match:
+        raise DataError(f"{path}: no line says which cells were simulated from their schematics")
+    return sorted(cell.strip() for cell in match.group(1).replace(" and ", ", ").split(",") if cell.strip())
+
+
+def cells_text(schematic, netlists):
+    if schematic is None:
+        return f"signoff labels the figures {' and '.join(netlists) or 'no'}."
+    return (
+        f"The cells {', '.join(schematic)} were simulated from their schematics and every other cell from its "
+        f"extracted layout (signoff labels such figures {' and '.join(netlists) or 'no'})."
+    )
+
+
+def render(corners, results, commands, commit, changes, schematic=None):
     """The document, from the corners, their results and their commands."""
     names = [corner["name"] for corner in corners]
     netlists = sorted({netlist for rows in results.values() for result in rows for netlist in result["netlists"]})
@@ -171,7 +195,7 @@ def render(corners, results, commands, commit, changes):
         "",
         "## Results",
         "",
-        f"The runs are of commit {commit} on {state}, on the {' and '.join(netlists) or 'no'} netlists. "
+        f"The runs are of commit {commit} on {state}. {cells_text(schematic, netlists)} "
         "A figure in bold misses its limit, and a dash is a row that gave no figure. A row whose bench "
         "prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order.",
         "",
@@ -221,7 +245,7 @@ def main(arguments):
         raise DataError(f"{runs / 'commit'}: {commit!r} is not a commit")
     changes = [line[3:] for line in (runs / "changes").read_text().splitlines() if line.strip()]
 
-    results, commands = {}, {}
+    results, commands, schematic = {}, {}, None
     for corner in corners:
         name = corner["name"]
         command = runs / f"{name}.cmd"
@@ -229,7 +253,11 @@ def main(arguments):
             raise DataError(f"{command}: no such file")
         commands[name] = command.read_text().strip()
         results[name] = corner_results(runs / name, name, rows, benches)
-    output.write_text(render(corners, results, commands, commit, changes))
+        cells = schematic_cells(runs / f"{name}.log")
+        if schematic is not None and cells != schematic:
+            raise DataError(f"{name} took {', '.join(cells)} from schematics, another corner {', '.join(schematic)}")
+        schematic = cells
+    output.write_text(render(corners, results, commands, commit, changes, schematic))
     unmeasured = [f"{entry['row']} at {name}" for name in results for entry in results[name] if not entry["values"]]
     if unmeasured:
         print(f"crossings: no figure for {', '.join(unmeasured)}", file=sys.stderr)

@@ -13,7 +13,7 @@ The locked corners take slow silicon cold and hot at low supply and fast silicon
 | fs | fs, 1.8 V, 27 C, R/C typical |
 | ss_cold_highv | ss, 1.89 V, -20 C, R/C high |
 
-Each block runs its shortest bench, and the whole macro runs conv_gain and nf.
+Each block runs its shortest bench, and the whole macro runs conv_gain, nf and the saturation margins. The trim's balance rows are not run here.
 
 | Block | Bench | What it runs |
 |---|---|---|
@@ -23,21 +23,23 @@ Each block runs its shortest bench, and the whole macro runs conv_gain and nf.
 | wurx_bias | bias_start | enable step and supply ramp |
 | wurx_mixer, wurx_lobuf | conv_gain | conversion gain of the whole macro |
 | whole macro | nf | double-sideband noise figure |
+| every block | saturation | least saturation margin of the signal-path devices |
 
 ## Results
 
-The runs are of commit 89b41f751c604fefd0753f44faa0bfba04d1b193 on a clean tree, on the schematic netlists. A figure in bold misses its limit, and a dash is a row that gave no figure. A row whose bench prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order.
+The runs are of commit fc3f144b58c0c58f319a2389fc09e1e4f714011d on a clean tree. The cells wurx_bias, wurx_fvf, wurx_lobuf, wurx_mixer, wurx_tia were simulated from their schematics and every other cell from its extracted layout (signoff labels such figures schematic). A figure in bold misses its limit, and a dash is a row that gave no figure. A row whose bench prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order.
 
 | Row | Figure | Limit | Unit | ff_cold | tt_rc_high | tt_rc_low | sf | fs | ss_cold_highv |
 |---|---|---|---|---|---|---|---|---|---|
-| s11 | s11.s11_max_db | at most -10 | dB | -19.47 | -16.59 | -19.6 | -18.19 | -18.08 | -18.19 |
-| gain | conv_gain.gain_db | at least 20 | dB | 24.54 | 25.46 | 22.75 | 24.5 | 23.47 | 26.24 |
-| nf | nf.nf_dsb_db | at most 9 | dB | 5.875 | 6.278 | 7.54 | 6.746 | 7.036 | 5.382 |
-| tia_pm_dm | tia_loop.pm_dm_deg | at least 60 | deg | 72 | 79.85 | 68.58 | 73.02 | 82.17 | 83.49 |
-| tia_pm_cm | tia_loop.pm_cm_deg | at least 45 | deg | 50.93 | 58.32 | 49.74 | 52.26 | 60.73 | 58.15 |
-| fvf_pm | fvf_loop.pm_deg | at least 45 | deg | 64.58 | 63.95 | 62.52 | 63.79 | 62.44 | 62.5 |
-| bias_start | bias_start.t_start_us | at most 2 | us | 0.1341 / 0 | 0.1854 / 0 | 0.1356 / 0 | 0.1594 / 0 | 0.1593 / 0 | 0.1846 / 0 |
-| mute_shift | lna_gain.mute_shift_db | at most 0.1 | dB | 0.007311 | 0.005853 | 0.01037 | 0.006652 | 0.008752 | 0.003768 |
+| s11 | s11.s11_max_db | at most -10 | dB | -18.86 | -15.9 | -18.73 | -17.44 | -17.31 | -17.5 |
+| gain | conv_gain.gain_db | at least 20 | dB | 28.69 | 29.22 | 26.38 | 28.27 | 27.71 | 29.98 |
+| nf | nf.nf_dsb_db | at most 9 | dB | 5.102 | 5.633 | 6.76 | 6.051 | 6.173 | 4.857 |
+| tia_pm_dm | tia_loop.pm_dm_deg | at least 60 | deg | 95.57 | 108.5 | 89.99 | 100.2 | 102.8 | 104 |
+| tia_pm_cm | tia_loop.pm_cm_deg | at least 45 | deg | 63.76 | 76.04 | 61.22 | 67.3 | 71.93 | 77.37 |
+| fvf_pm | fvf_loop.pm_deg | at least 45 | deg | 60.87 | 60.28 | 58.59 | 59.71 | 58.88 | 58.75 |
+| bias_start | bias_start.t_start_us | at most 2 | us | 0.2987 / 0 | 0.192 / 0 | 0.1412 / 0 | 0.1657 / 0 | 0.1655 / 0 | 0.3689 / 0 |
+| mute_shift | lna_gain.mute_shift_db | at most 0.1 | dB | 0.01367 | 0.007967 | 0.01754 | 0.009137 | 0.01283 | 0.00879 |
+| saturation | saturation.sat_min_mv | at least 0 | mV | 120.9 | 30.26 | 180.8 | 69.3 | 91.76 | 117.4 |
 
 ## Misses
 
@@ -45,11 +47,11 @@ None: every row met its limit at every crossing.
 
 ## Commands
 
-Each corner is one run, three at a time:
+Each corner is one run, with the corners run side by side:
 
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf -j 1 --corner ff_cold --out build/crossings/ff_cold`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf -j 1 --corner tt_rc_high --out build/crossings/tt_rc_high`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf -j 1 --corner tt_rc_low --out build/crossings/tt_rc_low`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf -j 1 --corner sf --out build/crossings/sf`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf -j 1 --corner fs --out build/crossings/fs`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf -j 1 --corner ss_cold_highv --out build/crossings/ss_cold_highv`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner ff_cold --out build/crossings/ff_cold`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner tt_rc_high --out build/crossings/tt_rc_high`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner tt_rc_low --out build/crossings/tt_rc_low`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner sf --out build/crossings/sf`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner fs --out build/crossings/fs`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner ss_cold_highv --out build/crossings/ss_cold_highv`
