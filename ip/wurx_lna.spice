@@ -68,7 +68,8 @@ XCcD rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * 74 fingers of 5 um at 3.8 mA (74:8 to the diode), gm near 54 mS
 XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55.1 pd=391.46 ps=399.92
 * cascode on en_buf cuts the Miller capacitance and stacks the CS off in power-down
-* 120 um keeps the cascode node pole high, CS phase lag near 6 degrees
+* 120 um keeps the cascode node pole high. With the gate at vdd the CS drain follows the supply,
+* so the CS current and gain fall about 0.9 dB from 1.89 to 1.71 V at ff and 85 C; the trim covers it.
 * Fingers of 10 um: the gate sits on a decoupled DC node, so its poly resistance costs nothing.
 XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XMcas_n cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
