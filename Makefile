@@ -5,7 +5,7 @@ BENCH ?= conv_gain
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup typical sim test table layout crossings signoff lock clean
+.PHONY: all setup typical sim test table layout model crossings signoff lock clean
 
 all: test
 
@@ -13,11 +13,11 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # the main job: conversion gain of the whole macro at tt
-typical: setup layout
+typical: setup layout model
 	signoff sim $(CONFIG) conv_gain --corner tt
 
 # one bench at one corner, e.g. make sim BENCH=s11 CORNER=ss_cold
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup
@@ -32,6 +32,13 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/wurx_lna.tcl > build/layout/magic.log 2> build/layout/magic.err || { cat build/layout/magic.err; exit 1; }
 	@if grep -v RLIMIT_NOFILE build/layout/magic.err | grep -q .; then cat build/layout/magic.err; exit 1; fi
+
+# Verilog-A model of the front end, loaded by every simulation of signoff/wurx.toml
+model: build/model/wurx_fe.osdi
+
+build/model/wurx_fe.osdi: model/wurx_fe.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # crossing corners outside CI, three corners at a time, then doc/crossings.md from the runs
 CROSSING_CONFIG = crossings/wurx_crossings.toml
@@ -57,7 +64,7 @@ crossing-%:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 
 clean:
