@@ -23,8 +23,8 @@ sim: layout model
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# per-code CS gain table of the trim procedure, from the extracted LNA at tt
-table: layout
+# per-code CS gain table of the trim procedure, on the model with the extracted LNA's figures at tt
+table: layout model
 	$(PYTHON) -m wurx.cs_table
 
 # drawn LNA: GDS in build/layout; any generator warning or error on stderr stops the build

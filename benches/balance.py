@@ -1,10 +1,11 @@
 """Balance of the LNA outputs at 917 MHz and the trim of its CS load, one mismatch sample.
 
-With --table it prints instead the CS-only reading at every code, for the
-per-code table of the trim procedure (python3 -m wurx.cs_table).
+With --table it prints instead the model's CS-only reading at every code, for
+the per-code table of the trim procedure (python3 -m wurx.cs_table).
 """
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -12,13 +13,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wurx import trim  # noqa: E402
 from wurx.deck import Session, compose, environment, expand, run, sense_ports, values  # noqa: E402
-from wurx.spicedata import DataError  # noqa: E402
+from wurx.fourier import gain_db, tone  # noqa: E402
+from wurx.gain import IF_FREQUENCY, PERIODS  # noqa: E402
+from wurx.model import follower_parameters, lna_parameters, mixer_parameters, model_deck, tia_parameters  # noqa: E402
+from wurx.spicedata import DataError, read_wrdata  # noqa: E402
 
 TABLE = Path(__file__).resolve().parents[1] / "wurx" / "data" / "cs_gain_table.csv"
+MODES = ("cg_only", "cs_only")
+PINS = {"cg_only": "vtest_cg", "cs_only": "vtest_cs"}
 
+# The follower's compression current is held at its 1 mA bias. At -50 dBm the follower
+# carries some 15 uA of signal, so the readings do not depend on it.
+FOLLOWER_CURRENT_MAX = 1e-3
+
+# MODEL TRANSIENT
+AVAILABLE = 1e-3  # V peak, -50 dBm
+WINDOW_START = 0.2e-6
+STEP = 20e-12
+
+# TRANSISTOR RUN
 # The RF source has 2 V of AC EMF, so 1 V is available. Every operating point here needs gmin
 # stepping, so noopiter skips the plain Newton attempt, which always fails and costs a fifth of the run.
-BODY = """
+TRANSISTOR_BODY = """
 .include benches/harness.spice
 ven en_drive 0 {vdd}
 vrf_emf emf 0 DC 0 AC 2
@@ -26,6 +42,8 @@ vrf_emf emf 0 DC 0 AC 2
 
 .control
 op
+let vcm_level = v(xfe.vcm)
+echo "vcm 0 $&vcm_level"
 STEPS
 .endc
 """
@@ -38,27 +56,46 @@ alter vtrim3 dc = {levels[3]}
 """
 
 # BOTH FOLLOWERS ACTIVE
-# the LNA outputs, which the rows judge
-OUTPUTS = """
+SWEEP = """
 ac lin 1 917meg 917meg
-let cgr = real(v(xfe.out_cg))
-let cgi = imag(v(xfe.out_cg))
-let csr = real(v(xfe.out_cs))
-let csi = imag(v(xfe.out_cs))
-echo "point {code} $&cgr $&cgi $&csr $&csi"
-"""
+{echo}"""
 
 # ONE TEST MODE
-# The current into the TIA inputs, through the mute switch, R1 and the mixer. The LO sources sit
-# at their initial levels in AC, so the buffers hold lo_sw_n high and the mixer in one phase.
-READING = """
+# The current into one TIA input through the mute switch, R1 and the mixer. The LO sources sit at
+# their initial levels in AC, so the buffers hold lo_sw_n high and the mixer steers i_p to if_n.
+FOLLOWER = """
 alter {pin} dc = {vdd}
 ac lin 1 917meg 917meg
-let tia = i(v.xfe.vsense_{plus}) - i(v.xfe.vsense_{minus})
-let tr = real(tia)
-let ti = imag(tia)
-echo "{mode} {code} $&tr $&ti"
+{echo}alter {pin} dc = 0
+"""
+
+# TIA
+# A differential current at the mixer side of the TIA ammeters, the RF source off and the mixer held
+INJECTION = """
+iinject_{plus} 0 {plus} dc 0 ac 0
+iinject_{minus} {minus} 0 dc 0 ac 0
+"""
+TIA = """
+alter @vrf_emf[acmag] = 0
+alter @i.xfe.iinject_{plus}[acmag] = 1u
+alter @i.xfe.iinject_{minus}[acmag] = 1u
+ac lin 1 {frequency} {frequency}
+{echo}"""
+
+# MODEL RUN
+# 2 mV peak EMF behind 50 ohm is 1 mV peak available, -50 dBm
+MODEL_BODY = """
+ven en_drive 0 {vdd}
+vrf_emf emf 0 DC 0 SIN(0 2m 917e6)
+.option noinit
+"""
+
+MODEL_READING = """
+alter {pin} dc = {vdd}
+tran {step} {stop} 0 {step}
+wrdata {name} v(bb_p) v(bb_n)
 alter {pin} dc = 0
+destroy all
 """
 
 
@@ -66,28 +103,60 @@ def trim_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
+def echo_complex(name, index, expressions):
+    """Control lines that print `name index re im ...` for complex expressions."""
+    lines = []
+    fields = []
+    for number, expression in enumerate(expressions):
+        lines += [f"let re{number} = real({expression})", f"let im{number} = imag({expression})"]
+        fields += [f"$&re{number}", f"$&im{number}"]
+    lines.append(f'echo "{name} {index} {" ".join(fields)}"')
+    return "\n".join(lines) + "\n"
+
+
 def sweep_steps(vdd):
-    """The LNA outputs at every code, the trim pins driven to 0 or vdd."""
-    steps = [CODE.format(levels=trim_levels(code, vdd)) + OUTPUTS.format(code=code) for code in range(trim.CODES)]
+    """The LNA outputs, v(rf_in) and the current into rf_in at every code."""
+    expressions = ["v(xfe.out_cg)", "v(xfe.out_cs)", "v(rf_in)", "i(v.xfe.vsense_rf_in)"]
+    steps = [
+        CODE.format(levels=trim_levels(code, vdd)) + SWEEP.format(echo=echo_complex("point", code, expressions))
+        for code in range(trim.CODES)
+    ]
     return "".join(steps)
 
 
-def reading_steps(code, vdd, plus, minus, modes=("cg_only", "cs_only")):
-    """Test-mode readings at one code: test_cg asserted for cg_only, test_cs for cs_only."""
-    pins = {"cg_only": "vtest_cg", "cs_only": "vtest_cs"}
+def follower_steps(vdd, plus, minus, code=trim.DEFAULT_CODE):
+    """Test-mode currents into the held TIA input, over the follower's input, at one code."""
+    held = {"cg_only": (minus, "out_cg"), "cs_only": (plus, "out_cs")}
     steps = CODE.format(levels=trim_levels(code, vdd))
-    for mode in modes:
-        steps += READING.format(pin=pins[mode], vdd=vdd, plus=plus, minus=minus, mode=mode, code=code)
+    for mode in MODES:
+        net, output = held[mode]
+        echo = echo_complex(mode, code, [f"i(v.xfe.vsense_{net})", f"v(xfe.{output})"])
+        steps += FOLLOWER.format(pin=PINS[mode], vdd=vdd, echo=echo)
     return steps
 
 
-def deck(title, steps):
-    """A deck with ammeters at the TIA inputs of the front end, and the nets they sense.
+def tia_steps(plus, minus):
+    """The TIA's differential output over the differential current into its inputs."""
+    echo = echo_complex("tia", 0, ["v(bb_p) - v(bb_n)", f"i(v.xfe.vsense_{plus}) - i(v.xfe.vsense_{minus})"])
+    return TIA.format(plus=plus, minus=minus, frequency=IF_FREQUENCY, echo=echo)
 
-    `steps(plus, minus)` gives the control lines, from the two sensed nets.
-    """
-    body, (plus, minus) = sense_ports(expand(BODY), "wurx_fe", "wurx_tia", 2)
-    return compose(title, body.replace("STEPS", steps(plus, minus))), plus, minus
+
+def add_to_subckt(text, subckt, lines):
+    """Put lines at the end of the one definition of `subckt`."""
+    ends = re.compile(rf"^\.ends\s+{re.escape(subckt)}\s*$", re.IGNORECASE | re.MULTILINE)
+    found = ends.findall(text)
+    if len(found) != 1:
+        raise DataError(f"{len(found)} ends of {subckt}, expected one")
+    return ends.sub(lambda match: lines.strip() + "\n" + match.group(0), text)
+
+
+def transistor_deck(title, vdd):
+    """The front end with ammeters at rf_in and the TIA inputs, and the current sources of the TIA step."""
+    body, (plus, minus) = sense_ports(expand(TRANSISTOR_BODY), "wurx_fe", "wurx_tia", 2)
+    body, _ = sense_ports(body, "wurx_fe", "wurx_lna", 1)
+    body = add_to_subckt(body, "wurx_fe", INJECTION.format(plus=plus, minus=minus))
+    steps = sweep_steps(vdd) + follower_steps(vdd, plus, minus) + tia_steps(plus, minus)
+    return compose(title, body.replace("STEPS", steps))
 
 
 def points(output, name, width, codes):
@@ -98,54 +167,115 @@ def points(output, name, width, codes):
     return {code: [complex(point[index], point[index + 1]) for index in range(0, width, 2)] for code, point in found.items()}
 
 
-def reading_db(current):
-    """A half-path reading in dB of mA into the TIA per available volt."""
-    if not math.isfinite(abs(current)) or abs(current) == 0:
-        raise DataError(f"a test-mode reading is {current}")
-    return 20 * math.log10(abs(current) * 1e3)
+def level(output, name):
+    """A real value printed once as `name 0 value`."""
+    found = values(output, name)
+    if list(found) != [0] or len(found[0]) != 1 or not math.isfinite(found[0][0]):
+        raise DataError(f"the run printed {name} as {found}, expected one number")
+    return found[0][0]
+
+
+def ratio(numerator, denominator, what):
+    parts = [numerator.real, numerator.imag, denominator.real, denominator.imag]
+    if numerator == 0 or denominator == 0 or not all(map(math.isfinite, parts)):
+        raise DataError(f"{what} is {numerator} over {denominator}")
+    return numerator / denominator
+
+
+def transistor_figures(output, vdd):
+    """LNA outputs per code and the model's parameters, from the transistor run's output."""
+    sweep = points(output, "point", 8, range(trim.CODES))
+    followers = {mode: points(output, mode, 4, [trim.DEFAULT_CODE])[trim.DEFAULT_CODE] for mode in MODES}
+    tia_output, tia_input = points(output, "tia", 4, [0])[0]
+    vcm = level(output, "vcm")
+
+    outputs = {code: (sweep[code][0], sweep[code][1]) for code in range(trim.CODES)}
+    cg_gains = {code: ratio(sweep[code][0], sweep[code][2], f"out_cg at code {code}") for code in range(trim.CODES)}
+    cs_gains = {code: ratio(sweep[code][1], sweep[code][2], f"out_cs at code {code}") for code in range(trim.CODES)}
+    default = sweep[trim.DEFAULT_CODE]
+    parameters = {
+        "lna": lna_parameters(cg_gains, cs_gains, ratio(default[3], default[2], "the input admittance")),
+        "fvf_cg": follower_parameters(ratio(*followers["cg_only"], "the CG follower"), FOLLOWER_CURRENT_MAX),
+        "fvf_cs": follower_parameters(ratio(*followers["cs_only"], "the CS follower"), FOLLOWER_CURRENT_MAX),
+        "mixer": mixer_parameters(vdd),
+        "tia": tia_parameters(ratio(tia_output, tia_input, "the TIA"), IF_FREQUENCY, vcm),
+    }
+    return outputs, parameters
+
+
+def baseband_db(path, start):
+    """The 2 MHz amplitude of bb_p - bb_n in a wrdata file, in dB against the available input."""
+    time, (positive, negative) = read_wrdata(path, 2)
+    amplitude = abs(tone(time, positive - negative, IF_FREQUENCY, start, PERIODS))
+    return float(gain_db(amplitude, AVAILABLE))
+
+
+def model_steps(code, mode, vdd, name):
+    stop = WINDOW_START + PERIODS / IF_FREQUENCY
+    return CODE.format(levels=trim_levels(code, vdd)) + MODEL_READING.format(
+        pin=PINS[mode], vdd=vdd, step=STEP, stop=stop, name=name
+    )
+
+
+class ModelReader:
+    """Half-path readings of the model at the baseband outputs, each code read once."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.readings = {}
+
+    def reading(self, code, mode):
+        name = f"model_{mode}_code{code}.dat"
+        path = self.session.deck_path.parent / name
+        self.session.command(model_steps(code, mode, self.vdd, name))
+        gain = baseband_db(path, WINDOW_START)
+
+        # each record is some 4 MB, and 150 samples run in one CI job
+        path.unlink()
+        return gain
+
+    def __call__(self, code):
+        if code not in self.readings:
+            self.readings[code] = tuple(self.reading(code, mode) for mode in MODES)
+        return self.readings[code]
+
+
+def sample(name, vdd):
+    """The transistor run of this sample, then a model session on its figures."""
+    output = run(transistor_deck(f"{name}: LNA outputs per trim code and the blocks the model takes", vdd), name)
+    outputs, parameters = transistor_figures(output, vdd)
+    session = Session(model_deck(f"{name}: model on the sample's figures", parameters, MODEL_BODY, vdd), f"{name}_model")
+    return outputs, session
 
 
 def table_main(vdd):
-    def steps(plus, minus):
-        return "".join(reading_steps(code, vdd, plus, minus, ("cs_only",)) for code in range(trim.CODES))
-
-    text, _, _ = deck("balance: CS-only reading per trim code", steps)
-    output = run(text, "trim_table")
-    readings = points(output, "cs_only", 2, range(trim.CODES))
-    for code in range(trim.CODES):
-        print(f"cs_read_code{code}_db = {reading_db(readings[code][0]):.5f}")
+    _, session = sample("trim_table", vdd)
+    with session:
+        reader = ModelReader(session, vdd)
+        table = [reader.reading(code, "cs_only") for code in range(trim.CODES)]
+    for code, reading in enumerate(table):
+        print(f"cs_read_code{code}_db = {reading:.5f}")
 
 
 def main(vdd):
     table = trim.read_table(TABLE)
-    title = "balance: LNA outputs per trim code and the trim's test-mode readings"
-    text, plus, minus = deck(title, lambda plus, minus: sweep_steps(vdd))
-    readings = {}
-
-    with Session(text, "balance") as session:
-        gains = points(session.opening, "point", 4, range(trim.CODES))
-
-        def read(code):
-            if code not in readings:
-                output = session.command(reading_steps(code, vdd, plus, minus))
-                cg = points(output, "cg_only", 2, [code])[code][0]
-                cs = points(output, "cs_only", 2, [code])[code][0]
-                readings[code] = (reading_db(cg), reading_db(cs))
-            return readings[code]
-
+    outputs, session = sample("balance", vdd)
+    with session:
+        read = ModelReader(session, vdd)
         chosen = trim.choose_code(read, table)
+    readings = read.readings
 
-    imbalances = [trim.imbalance_db(*gains[code]) for code in range(trim.CODES)]
-    phases = [trim.phase_error_deg(*gains[code]) for code in range(trim.CODES)]
+    imbalances = [trim.imbalance_db(*outputs[code]) for code in range(trim.CODES)]
+    phases = [trim.phase_error_deg(*outputs[code]) for code in range(trim.CODES)]
     best = trim.best_code(imbalances)
     default = trim.DEFAULT_CODE
 
     print(
-        "note: the trim reads the CG-only and CS-only gains with test_cg and then test_cs asserted, as the AC "
-        "current into the TIA inputs at 917 MHz with the mixer held in one phase, in the run of the sweep; "
-        "the rows judge the LNA outputs with both followers active"
+        "note: the trim reads the CG-only and CS-only gains at the baseband outputs of the model, with this "
+        "sample's LNA, followers and TIA from the transistor run; the rows judge the extracted LNA's outputs in that run"
     )
-    print("note: the per-code CS gain table is design data, the same reading on the extracted LNA at tt")
+    print("note: the per-code CS gain table is design data, the model's CS-only reading at tt")
     print(f"read_codes = {len(readings)}")
     print(f"read_gap_db = {readings[default][0] - readings[default][1]:.4f}")
     print(f"chosen_code = {chosen}")

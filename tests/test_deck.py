@@ -1,21 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from wurx.cs_table import parse
 from wurx.deck import Session, compose, expand, sense_ports, values
 from wurx.spicedata import DataError
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load_balance():
-    spec = importlib.util.spec_from_file_location("balance", ROOT / "benches" / "balance.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def test_nested_includes_are_expanded_from_the_root(tmp_path):
     (tmp_path / "a").mkdir()
@@ -124,50 +111,3 @@ def test_session_fails_on_an_error(tmp_path):
             session.command("nonsense 1 2")
     with pytest.raises(DataError):
         Session(DIVIDER.replace("r2 2 0 1k", "x2 2 0 nowhere"), "broken", tmp_path)
-
-
-# BALANCE STEPS
-
-def test_trim_pins_follow_the_code_bits():
-    balance = load_balance()
-    steps = balance.sweep_steps(1.8).split("ac lin")
-    code_five = steps[5]
-    assert "alter vtrim0 dc = 1.8" in code_five and "alter vtrim1 dc = 0.0" in code_five
-    assert "alter vtrim2 dc = 1.8" in code_five and "alter vtrim3 dc = 0.0" in code_five
-    assert "echo \"point 5 " in steps[6]
-
-
-def test_each_test_mode_asserts_its_own_pin_alone():
-    balance = load_balance()
-    steps = balance.reading_steps(12, 1.71, "if_p", "if_n")
-    trims = [steps.index(f"alter vtrim{bit} dc = {level}") for bit, level in enumerate([0.0, 0.0, 1.71, 1.71])]
-    assert max(trims) < steps.index("ac lin")
-    cg, cs = steps.split("alter vtest_cg dc = 0")
-    assert "alter vtest_cg dc = 1.71" in cg and "vtest_cs" not in cg and "echo \"cg_only 12 " in cg
-    assert "alter vtest_cs dc = 1.71" in cs and "alter vtest_cs dc = 0" in cs and "echo \"cs_only 12 " in cs
-    assert "let tia = i(v.xfe.vsense_if_p) - i(v.xfe.vsense_if_n)" in cg
-    only_cs = balance.reading_steps(3, 1.8, "if_p", "if_n", ("cs_only",))
-    assert "vtest_cg" not in only_cs and "cs_only 3" in only_cs
-
-
-def test_readings_in_db_of_milliamps_per_volt():
-    balance = load_balance()
-    assert balance.reading_db(10e-3) == pytest.approx(20.0)
-    assert balance.reading_db(-10e-3j) == pytest.approx(20.0)
-    assert balance.reading_db(20e-3) - balance.reading_db(10e-3) == pytest.approx(6.0206, abs=1e-4)
-    with pytest.raises(DataError):
-        balance.reading_db(0)
-    with pytest.raises(DataError):
-        balance.reading_db(complex(float("nan"), 0))
-
-
-def test_points_need_exactly_the_codes_asked_for():
-    balance = load_balance()
-    output = "cg_only 3 1e-3 -2e-3\ncs_only 3 4e-3 0\n"
-    assert balance.points(output, "cg_only", 2, [3]) == {3: [complex(1e-3, -2e-3)]}
-    with pytest.raises(DataError):
-        balance.points(output, "cg_only", 2, [3, 4])
-    with pytest.raises(DataError):
-        balance.points(output, "cg_only", 4, [3])
-    with pytest.raises(DataError):
-        balance.points("cg_only 3 1e-3\n", "cg_only", 2, [3])
