@@ -264,9 +264,9 @@ a reviewer. Each case below was simulated or computed on the first cut.
        judge.
      - serious
      - The trim reads the CG-only and CS-only gains with test_cg and test_cs
-       asserted, as the AC current into the TIA inputs at 917 MHz with the
-       mixer held in one phase, in the same ngspice run as the 16-code sweep.
-       The per-code table is the same reading on the extracted LNA at tt.
+       asserted, at the baseband outputs of the Verilog-A model, which takes
+       the sample's LNA, followers and TIA from the ngspice run of the
+       16-code sweep. The per-code table is the model's same reading at tt.
      - Rows ``trim_choice`` and ``trim_range`` over 30 samples at every
        corner.
    * - D5
@@ -345,11 +345,12 @@ only the specification and the changed plan, and who could run the benches.
      - A tester cannot read the AC current into the TIA inputs. With the LO
        held, the 917 MHz reading does not reach bb_p and bb_n.
      - serious for production
-     - The reading is a stand-in for the specification's baseband reading
-       until the model reads the half-path gains at the baseband outputs with
-       the LO running. The internal reading tracks the LNA outputs within
-       about 0.01 dB at code 8 in every sample.
-     - Open: listed with the model in ``signoff/pending``.
+     - The half-path gains are read at the baseband outputs with the LO
+       running, on the Verilog-A model with each sample's figures from the
+       transistor run. The current into the TIA inputs is now only the
+       follower's transconductance that the model takes.
+     - Rows ``trim_choice`` and ``trim_range`` over 30 samples at every
+       corner; the balance bench prints ``read_gap_db``.
    * - V4
      - Measured CPU time puts the five-corner models configuration near 180
        CPU minutes (wakeup 13 minutes a corner), above the plan's 120.

@@ -96,18 +96,18 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot, ff_h
 | conv_gain | 1.5 us transient of the whole macro at -50 dBm, 917 MHz RF, 915 MHz LO, gain from a 1 us Fourier window; also the switch overdrive |
 | receive | 3.2 us transient from power-down, gain 2 us after en rises (tt) |
 | nf | .noise of the whole macro at fLO and its odd harmonics up to 7 fLO, folded by 1/n^2, and a static .noise of R1, the mixer and the TIA at 2 MHz |
-| balance | one ngspice run a mismatch sample: the 16 trim codes with both followers active, then the trim procedure's readings with test_cg and test_cs asserted; imbalance after trim and at the default code, phase at every code |
+| balance | two ngspice runs a mismatch sample: the transistors at the 16 trim codes with both followers active, with the figures that the model takes, then the model alone for the trim procedure's readings at the baseband outputs; imbalance after trim and at the default code, phase at every code |
 | wakeup | a reference run from the enabled operating point, then a 3 us run from power-down with both outputs pulled to vdd, en rising at 0.1 us |
 | supply, pd_current | short transients of the active and the power-down current |
 | tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads; the TIA is driven by both followers with R1 and Cdc and the mixer held in one phase |
 | bias_start | enable step and slow supply ramp of the bias block, loaded by the real blocks with an ammeter in each bias line |
 | lna_gain | LNA output gains, mute shift and CS gain per code at 917 MHz |
 | saturation | least Vds - Vdsat of every signal-path device at trim codes 0, 8 and 15; the LNA's devices are found by their nets in the netlist |
-| trim_table | no row: the per-code CS reading of the trim at tt, run by `make table` |
+| trim_table | no row: the model's CS-only reading of the trim at every code at tt, run by `make table` |
 
 The noise figure is a cascade estimate from .noise, because ngspice has no periodic noise analysis. The source resistor is held at 290 K through its dtemp at every corner.
 
-The trim procedure reads the CG-only gain with test_cg asserted and the CS-only gain with test_cs asserted. Until the Verilog-A model reads them at the baseband outputs, the balance bench takes them as the AC current into the TIA inputs at 917 MHz with the mixer held in one phase, through the mute switch, R1 and Cdc, in the same ngspice run as the 16-code sweep. A tester cannot read that current, so this stands in for the specification's reading, and the bench prints a note saying so. The per-code table (wurx/data/cs_gain_table.csv, written by `make table`) is the same CS-only reading on the extracted LNA at tt.
+The trim procedure reads the CG-only gain with test_cg asserted and the CS-only gain with test_cs asserted, at the baseband outputs with the LO running, as a tester would. The balance bench runs it on the Verilog-A model. Each mismatch sample first has one transistor run, which gives the LNA outputs and v(rf_in) at all 16 codes with both followers active, the input admittance at rf_in, each follower's transconductance through its mute switch and R1 (the current into the TIA input that the held mixer connects, over the follower's input), the TIA's transimpedance at 2 MHz and vcm. A second run, of the model alone on that sample's figures, reads each half-path gain as the 2 MHz amplitude at the baseband outputs after a 1.2 us transient at -50 dBm, 917 MHz RF and 915 MHz LO, for each code that the procedure asks for. The rows judge the extracted LNA's outputs in the transistor run at the chosen and default codes. The model's follower compression current is held at the follower's 1 mA bias, because a -50 dBm reading does not depend on it. The per-code table (wurx/data/cs_gain_table.csv, written by `make table`) is the model's CS-only reading at every code at tt, on the figures of a transistor run without mismatch.
 
 ## Not applicable
 

@@ -32,11 +32,11 @@ The first mirror's cascode takes its gate from the 11/18 tap of the vcm divider,
 ## LNA bias and trim
 The 50 uA of ib_cs is multiplied by 8 inside the LNA into an 8-finger diode at the CS device's finger density, which holds the CS/CG gain ratio's mismatch near 0.19 dB rms (the note on the trim range over mismatch).
 
-Rcg, the fixed part of Rcs and the four trim legs are units of one array, each 0.69 by 6.72 um and near 3.69 kohm: Rcg is 9 units in parallel (410 ohm), the fixed Rcs 19 (194 ohm), and the legs 1, 2, 4 and 8 units, each with its own PMOS switch at vdd_rf. A higher code turns more legs off. Code 8 gives about 142 ohm. The per-code CS reading rises by 0.17 to 0.31 dB a code (wurx/data/cs_gain_table.csv).
+Rcg, the fixed part of Rcs and the four trim legs are units of one array, each 0.69 by 6.72 um and near 3.69 kohm: Rcg is 9 units in parallel (410 ohm), the fixed Rcs 19 (194 ohm), and the legs 1, 2, 4 and 8 units, each with its own PMOS switch at vdd_rf. A higher code turns more legs off. Code 8 gives about 142 ohm. The model's per-code CS reading at tt rises by 0.17 to 0.32 dB a code (wurx/data/cs_gain_table.csv, `make table` on commit e6fd8ed, extracted LNA).
 
 The CS current follows the supply. Its cascode's gate is at vdd, so the CS device's drain sits near vdd less one Vgs while its diode sits at one Vgs, and channel-length modulation of the 0.15 um device moves the CS/CG ratio by about 0.9 dB between 1.89 and 1.71 V at ff and 85 C. With 20 fixed units the best code reached 15 at ff_hot_lowv. With 19, over 30 mismatch samples a corner, the best codes run from 2 (ss_hot) to 14 (ff_hot_lowv), and the least distance from either end is 1 code (balance). The same dependence puts the trimmed phase error at ff_hot_lowv up to 9.65 degrees against the 10 degree limit. A cascode gate that does not follow vdd would remove it, and is the next change to the LNA.
 
-The trim reads the CG-only and CS-only gains with test_cg and test_cs asserted, as the AC current into the TIA inputs at 917 MHz with the mixer held in one phase, in the same ngspice run as the 16-code sweep. A tester cannot read that current. The specification's reading, at the baseband outputs with the LO running, comes with the model.
+The trim reads the CG-only and CS-only gains at the baseband outputs, with test_cg and then test_cs asserted and the LO running, on the Verilog-A model. For each mismatch sample the balance bench makes one transistor run, which holds the 16-code sweep that the rows judge and the figures that the model takes: the LNA's half-path gains at every code and its input admittance, each follower's transconductance through its mute switch and R1, the TIA's transimpedance at 2 MHz and vcm. A second run, of the model alone, reads the two gains at each code that the procedure asks for. The gap between the two readings differs from the gap between the LNA outputs by the mismatch of the two followers, which the rows do not see, so the chosen code is sometimes one step from the best. Over 30 samples this happened in 10 samples at ff_hot_lowv and 11 at tt, and the trimmed imbalance stayed within 0.27 dB and 9.65 degrees (`signoff sim signoff/wurx.toml balance --corner ff_hot_lowv -j 2`, the same at tt, commit e6fd8ed, extracted LNA, other blocks schematic).
 
 ## Drawn LNA
 layout/wurx_lna.tcl draws the LNA on the kit's generators in about 402 by 80 um (32,155 um2). The upper row holds the decoupling and coupling capacitors over the bias and RF devices, the load array with the trim switches beside it, and the cascode decoupling. The lower row holds the logic, the bias multiplier, the CG device with a dummy finger on each side, and the CS device interdigitated with its diode (74 and 8 fingers of 5 um, a dummy at each end). Every RF device has a guard ring, and every substrate tap is on vss. The DC devices (the multiplier and the trim switches) and the cascode are drawn in fewer, wider fingers, which brings the extraction to 177 MOS devices and keeps the transient benches about 1.8 times as long as with the schematic. The script checks every generated cell against what it asked for, so a MIM capacitor cut to 30 um stops the build.
