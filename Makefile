@@ -5,7 +5,7 @@ BENCH ?= conv_gain
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup typical sim test table layout crossings signoff lock clean
+.PHONY: all setup typical sim test table layout crossings curves signoff lock clean
 
 all: test
 
@@ -53,6 +53,17 @@ crossings: layout
 crossing-%:
 	echo "$(CROSSING_SIM) --corner $* --out $(CROSSING_RUNS)/$*" > $(CROSSING_RUNS)/$*.cmd
 	$(CROSSING_SIM) --corner $* --out $(CROSSING_RUNS)/$* > $(CROSSING_RUNS)/$*.log 2>&1; echo $$? > $(CROSSING_RUNS)/$*.status
+
+# datasheet curves outside CI: conversion gain from 800 to 1000 MHz at tt, extracted LNA
+CURVES_CONFIG = curves/wurx_curves.toml
+CURVES_RUNS ?= build/curves/sweep
+
+curves: layout
+	rm -rf $(CURVES_RUNS)
+	mkdir -p $(CURVES_RUNS)
+	git rev-parse HEAD > $(CURVES_RUNS)/commit
+	git status --porcelain --untracked-files=no > $(CURVES_RUNS)/changes
+	signoff sim $(CURVES_CONFIG) gain_sweep --corner tt --out $(CURVES_RUNS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
