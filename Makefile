@@ -56,14 +56,14 @@ crossing-%:
 
 # datasheet curves outside CI: conversion gain from 800 to 1000 MHz at tt, extracted LNA
 CURVES_CONFIG = curves/wurx_curves.toml
-CURVES_RUNS ?= build/curves/sweep
+CURVES_RUNS ?= build/curves/gain_sweep
 
 curves: layout
 	rm -rf $(CURVES_RUNS)
 	mkdir -p $(CURVES_RUNS)
 	git rev-parse HEAD > $(CURVES_RUNS)/commit
 	git status --porcelain --untracked-files=no > $(CURVES_RUNS)/changes
-	signoff sim $(CURVES_CONFIG) gain_sweep --corner tt --out $(CURVES_RUNS)
+	signoff sim $(CURVES_CONFIG) gain_sweep --corner tt --out $(CURVES_RUNS)/tt
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
