@@ -41,10 +41,13 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_lowv"]
 SIZE = (5.6, 3.2)
 DPI = 90
 NETLISTS = ("schematic", "extracted")
+TITLE_WIDTH = 70
 BALANCE = ["untrimmed_gain_db", "trimmed_gain_db", "untrimmed_phase_deg", "trimmed_phase_deg"]
 
 
 def figure(title, columns=1):
+    if len(title) > TITLE_WIDTH:
+        title = title.replace(" (", "\n(", 1)
     fig, axes = plt.subplots(1, columns, figsize=SIZE, dpi=DPI)
     for axis in np.atleast_1d(axes):
         axis.grid(True, alpha=0.3)
@@ -115,7 +118,7 @@ def wakeup_bias(run, label):
     currents = [name for name in wake if name not in ("bb_cm", "vcm")]
     if not currents:
         raise DataError("the wakeup run records no bias current")
-    fig, axis = figure(f"Bias currents waking from power-down, en at 0.1 us, tt ({label})")
+    fig, axis = figure(f"Bias currents from power-down, en at 0.1 us, tt ({label})")
     for name in currents:
         axis.plot(time * 1e6, 100 * moving_average(time, wake[name], RIPPLE_WINDOW) / final[name], label=name)
     axis.axhspan(98, 102, color="k", alpha=0.15, linewidth=0)
@@ -152,7 +155,7 @@ def fvf_loop(run, label):
 
 
 def noise(run, label):
-    fig, axis = figure(f"Noise factor by contribution, DSB ({label})")
+    fig, axis = figure(f"DSB noise factor by contribution ({label})")
     left = np.zeros(len(CORNERS))
     results = [noise_shares(run / "nf" / corner / "command.log") for corner in CORNERS]
     for name, text in NOISE_PARTS:
@@ -213,10 +216,10 @@ def two_tone(run, label):
 # GAIN SWEEP
 def gain_sweep(sweep, label):
     rf_mhz, gains = read_sweep(sweep)
-    fig, axis = figure(f"Conversion gain against RF, LO 2 MHz below, tt ({label})")
+    fig, axis = figure(f"Conversion gain against RF, tt ({label})")
     axis.plot(rf_mhz, gains, "o-", markersize=4)
     axis.axhline(20, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("RF frequency (MHz), -50 dBm available")
+    axis.set_xlabel("RF frequency (MHz), LO 2 MHz below, -50 dBm available")
     axis.set_ylabel("conversion gain (dB)")
     return fig
 
