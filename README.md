@@ -52,9 +52,9 @@ The drawn LNA's own configuration:
 |---|---|---|---|---|---|---|---|
 | S11 from 800 to 1000 MHz on the extracted LNA, with bond wire and pad | at most -10 | -13.613 | dB | ss_hot | -17.682 | -13.613 | met |
 
-The LNA is about 402 by 80 um (32,155 um2) with 1.82 pF of wiring capacitance in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). doc/design.md lists the figures that moved between the LNA's schematic and its extraction. doc/crossings.md holds the crossing corners, run outside CI by `make crossings`.
+The LNA is about 402 by 80 um (32,155 um2) with 1.82 pF of wiring capacitance in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). doc/design.md lists the figures that moved between the LNA's schematic and its extraction. doc/crossings.md holds the crossing corners, run outside CI by `make crossings`. The conversion gain against RF frequency, with the LO 2 MHz below the RF, is run outside CI by `make curves`. At tt on commit 722893c (`signoff sim curves/wurx_curves.toml gain_sweep --corner tt`, LNA extracted) it is 28.13 dB at 800 MHz, 28.05 dB at 917 MHz and 27.98 dB at 1000 MHz, so it falls by 0.16 dB across the band. The LNA is simulated from its extraction and the other blocks from their schematics, and the 917 MHz point equals the conv_gain figure at tt in the table above.
 
-The plots in doc/plots come from the same run (LNA extracted): S11 at every corner (s11.png), the baseband output at -50 dBm (conv_gain.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py build/signoff/wurx/spec LABEL` writes them again after a run.
+The plots in doc/plots come from the same run (LNA extracted): S11 at every corner (s11.png), the baseband output at -50 dBm (conv_gain.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py RUN LABEL SWEEP SWEEP_LABEL` writes them again after a run, from the spec folder of `signoff run signoff/wurx.toml` (build/signoff/wurx/spec) and the run folder of `make curves` (build/curves/gain_sweep/tt/spec/gain_sweep/tt), and `--out FOLDER` writes them elsewhere. It also draws the conversion gain against RF frequency (gain_sweep.png), the shares of the noise factor at every corner (nf_shares.png), the LNA output imbalance at the default code and after trim over the mismatch samples (balance.png), the bias currents waking from power-down at tt (wakeup_bias.png), the follower loop gain active and muted (fvf_loop.png) and the model's two-tone response with its IIP3 (two_tone.png, from model/tt/two_tone.csv and the iip3_dbm that the model bench prints). Each label must say whether its run simulated the schematic or the extracted layout. A plot whose data is missing stops the script before any file is written. These six plots are not in doc/plots yet, because no run holds the model's two-tone file.
 
 Design notes, with the places where the circuit departs from its plan, are in doc/design.md. The design review table is doc/design_review.rst, and doc/failures holds a short note for each design failure met on the way.
 
@@ -104,6 +104,7 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot, ff_h
 | lna_gain | LNA output gains, mute shift and CS gain per code at 917 MHz |
 | saturation | least Vds - Vdsat of every signal-path device at trim codes 0, 8 and 15; the LNA's devices are found by their nets in the netlist |
 | trim_table | no row: the per-code CS reading of the trim at tt, run by `make table` |
+| gain_sweep | no row: conversion gain at 800, 850, 875, 900, 917, 950 and 1000 MHz with the LO 2 MHz below, each from a 1.5 us transient as in conv_gain, at tt, run by `make curves` from curves/wurx_curves.toml |
 
 The noise figure is a cascade estimate from .noise, because ngspice has no periodic noise analysis. The source resistor is held at 290 K through its dtemp at every corner.
 
@@ -122,6 +123,6 @@ make typical
 make test
 ```
 
-`make layout` draws the LNA into build/layout (every simulation target draws it first). `make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off of signoff/wurx.toml (`make signoff CONFIG=signoff/wurx_lna.toml` that of the drawn LNA), `make crossings` runs the crossing corners outside CI and writes doc/crossings.md, and `.ci/run` is what CI runs.
+`make layout` draws the LNA into build/layout (every simulation target draws it first). `make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off of signoff/wurx.toml (`make signoff CONFIG=signoff/wurx_lna.toml` that of the drawn LNA), `make crossings` runs the crossing corners outside CI and writes doc/crossings.md, `make curves` runs the gain sweep into build/curves/gain_sweep (about 20 minutes, two ngspice runs at a time), and `.ci/run` is what CI runs.
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. `signoff run signoff/wurx.toml` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, signoff/pending, which CI prints.
