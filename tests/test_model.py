@@ -135,3 +135,114 @@ def test_model_deck_drives_the_model_with_a_sine_lo(tmp_path):
     assert "xlo lo_p lo_n 0 wurx_lo_source" not in text
     assert "vlo_p lo_p 0 SIN({vdd / 2} {vdd / 2} 915000000.0)" in text
     assert text.count(" 0 wurx_fe_model\n") == 1 and ".subckt wurx_fe_model" in text
+
+
+# FOLLOWER COMPRESSION
+def test_tanh_fundamental_runs_from_linear_to_a_square_wave():
+    from wurx.model import tanh_fundamental
+
+    assert tanh_fundamental(0.1) == pytest.approx(0.1 - 0.1**3 / 4, rel=1e-5)
+    assert tanh_fundamental(1e4) == pytest.approx(4 / math.pi, rel=1e-3)
+    assert tanh_fundamental(-0.1) == pytest.approx(-tanh_fundamental(0.1))
+
+
+def compression_readings(current_max, gm=3e-3, scale=1.0):
+    from wurx.model import compressed_current
+
+    amplitudes = [0.1, 0.2, 0.4, 0.3]
+    return amplitudes, [scale * float(compressed_current(amplitude, gm, current_max)) for amplitude in amplitudes]
+
+
+def test_compression_fit_recovers_i_max_in_any_order():
+    from wurx.model import fit_compression
+
+    for current_max in (0.7e-3, 1.4e-3):
+        amplitudes, currents = compression_readings(current_max)
+        assert fit_compression(amplitudes, currents, 3e-3) == pytest.approx(current_max, rel=1e-6)
+        assert fit_compression(amplitudes[::-1], currents[::-1], 3e-3) == pytest.approx(current_max, rel=1e-6)
+
+
+def test_compression_fit_ignores_an_error_that_scales_with_the_drive():
+    from wurx.model import fit_compression
+
+    amplitudes, currents = compression_readings(1.2e-3, scale=1.03)
+    assert fit_compression(amplitudes, currents, 3e-3) == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_compression_error_reads_a_reading_off_the_curve():
+    from wurx.model import compression_error_db
+
+    amplitudes, currents = compression_readings(1.2e-3)
+    assert compression_error_db(amplitudes, currents, 3e-3, 1.2e-3, 3) == pytest.approx(0, abs=1e-9)
+    currents[3] *= 10 ** (0.25 / 20)
+    assert compression_error_db(amplitudes, currents, 3e-3, 1.2e-3, 3) == pytest.approx(-0.25, abs=1e-9)
+    # the least drive is the reference wherever it stands
+    assert compression_error_db(amplitudes[::-1], currents[::-1], 3e-3, 1.2e-3, 0) == pytest.approx(-0.25, abs=1e-9)
+
+
+def test_compression_fit_refuses_flat_rising_or_garbled_readings():
+    from wurx.model import fit_compression
+
+    amplitudes, currents = compression_readings(1.2e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes, [3e-3 * amplitude for amplitude in amplitudes], 3e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes[::-1], currents, 3e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes[:2], currents[:2], 3e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes, currents[:3], 3e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes, currents[:3] + [math.nan], 3e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes, currents, -3e-3)
+    with pytest.raises(DataError):
+        fit_compression([0.1, 0.1, 0.2], currents[:3], 3e-3)
+
+
+# TWO TONES
+def two_tone(levels, gain=18.0, intercept=-6.0):
+    fundamental = [level + gain for level in levels]
+    product = [3 * level + (intercept + gain) - 3 * intercept for level in levels]
+    return fundamental, product
+
+
+def test_two_tone_intercept_of_a_known_sweep():
+    from wurx.model import two_tone_intercept
+
+    for intercept in (-6.0, -14.0):
+        levels = [-50.0, -45.0, -40.0, -35.0]
+        fundamental, product = two_tone(levels, intercept=intercept)
+        slope, fundamental_slope, iip3 = two_tone_intercept(levels, fundamental, product)
+        assert slope == pytest.approx(3, abs=1e-9)
+        assert fundamental_slope == pytest.approx(1, abs=1e-9)
+        assert iip3 == pytest.approx(intercept, abs=1e-9)
+        assert two_tone_intercept(levels[::-1], fundamental[::-1], product[::-1])[2] == pytest.approx(intercept, abs=1e-9)
+
+
+def test_two_tone_refuses_a_product_that_does_not_rise_three_to_one():
+    from wurx.model import two_tone_intercept
+
+    levels = [-50.0, -45.0, -40.0, -35.0]
+    fundamental, product = two_tone(levels)
+    with pytest.raises(DataError):
+        two_tone_intercept(levels, product, fundamental)
+    with pytest.raises(DataError):
+        two_tone_intercept(levels, fundamental, [2 * level - 20 for level in levels])
+    with pytest.raises(DataError):
+        two_tone_intercept(levels, [0.8 * level for level in levels], product)
+
+
+def test_two_tone_refuses_short_or_garbled_sweeps():
+    from wurx.model import two_tone_intercept
+
+    levels = [-50.0, -45.0, -40.0, -35.0]
+    fundamental, product = two_tone(levels)
+    with pytest.raises(DataError):
+        two_tone_intercept(levels[:2], fundamental[:2], product[:2])
+    with pytest.raises(DataError):
+        two_tone_intercept(levels, fundamental, product[:3])
+    with pytest.raises(DataError):
+        two_tone_intercept(levels, fundamental[:3] + [math.nan], product)
+    with pytest.raises(DataError):
+        two_tone_intercept([-50.0, -50.0, -40.0, -35.0], fundamental, product)

@@ -97,6 +97,99 @@ def follower_parameters(transconductance, current_max):
     return {"f0": F0, "gm_re": gm.real, "gm_im": gm.imag, "i_max": current_max}
 
 
+# FOLLOWER COMPRESSION
+# The model's follower gives i_max tanh(gm v / i_max). Driven by A cos(wt), its fundamental is
+# i_max F(|gm| A / i_max), with F(x) the fundamental of tanh(x cos(wt)).
+PHASES = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+
+
+def tanh_fundamental(x):
+    x = np.asarray(x, dtype=float)
+    return 2 * np.mean(np.tanh(np.multiply.outer(x, np.cos(PHASES))) * np.cos(PHASES), axis=-1)
+
+
+def compressed_current(amplitude, gm_abs, current_max):
+    """Fundamental of the model's follower current for a drive of this amplitude."""
+    return current_max * tanh_fundamental(gm_abs * np.asarray(amplitude, dtype=float) / current_max)
+
+
+def fit_compression(amplitudes, currents, gm_abs):
+    """i_max of the tanh follower from the fundamentals of its input voltage and output current.
+
+    |gm| is the small-signal value. The fit works on each reading's gain against that of the
+    least drive, so an error that scales with the drive (a start-up transient in the window)
+    drops out. Needs at least three distinct amplitudes, with the gain falling by at least 1 %
+    from the least drive to the greatest.
+    """
+    from scipy.optimize import least_squares
+
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if amplitudes.shape != currents.shape or amplitudes.ndim != 1 or amplitudes.size < 3:
+        raise DataError("a compression fit needs at least three amplitudes, each with its current")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(currents))) or np.any(amplitudes <= 0) or np.any(currents <= 0):
+        raise DataError("the compression readings hold a value that is not a positive number")
+    if not math.isfinite(gm_abs) or gm_abs <= 0:
+        raise DataError(f"the follower transconductance is {gm_abs}")
+    if len(set(amplitudes)) != amplitudes.size:
+        raise DataError("the compression readings repeat an amplitude")
+    order = np.argsort(amplitudes)
+    amplitudes, currents = amplitudes[order], currents[order]
+    measured = np.log(currents / amplitudes / (currents[0] / amplitudes[0]))
+    if measured[-1] > math.log(0.99):
+        raise DataError(f"the follower compresses by {100 * (1 - math.exp(measured[-1])):.2f} % over the drives, too little to fit")
+    if np.any(np.diff(measured) > 0):
+        raise DataError("the follower's gain rises with the drive, which a tanh cannot follow")
+
+    def relative(current_max):
+        gain = compressed_current(amplitudes, gm_abs, current_max) / amplitudes
+        return np.log(gain / gain[0])
+
+    def residual(logs):
+        return (relative(math.exp(logs[0])) - measured)[1:]
+
+    result = least_squares(residual, [math.log(currents[-1])], method="lm")
+    if not result.success:
+        raise DataError(f"the compression fit failed: {result.message}")
+    return float(math.exp(result.x[0]))
+
+
+def compression_error_db(amplitudes, currents, gm_abs, current_max, index):
+    """Error of the fitted follower at one reading, in dB, on its gain against that of the least drive."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    least = int(np.argmin(amplitudes))
+    model_gain = compressed_current(amplitudes, gm_abs, current_max) / amplitudes
+    measured_gain = currents / amplitudes
+    return float(20 * np.log10(model_gain[index] / model_gain[least] / (measured_gain[index] / measured_gain[least])))
+
+
+# TWO TONES
+def two_tone_intercept(available_dbm, fundamental_dbv, im3_dbv, tolerance=0.3):
+    """Slope of the third-order product, slope of the fundamental and IIP3 in dBm from a two-tone sweep.
+
+    Levels are the available power of each tone; the two outputs are in dBV at the same
+    points. The product must rise 3 dB for each dB of the fundamental within the tolerance,
+    and the intercept is the mean over the levels of P + (fundamental - product) / 2.
+    """
+    levels = np.asarray(available_dbm, dtype=float)
+    fundamental = np.asarray(fundamental_dbv, dtype=float)
+    product = np.asarray(im3_dbv, dtype=float)
+    if not levels.shape == fundamental.shape == product.shape or levels.ndim != 1 or levels.size < 3:
+        raise DataError("a two-tone sweep needs at least three levels, each with its fundamental and product")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(fundamental)) and np.all(np.isfinite(product))):
+        raise DataError("the two-tone readings hold a value that is not finite")
+    if len(set(levels)) != levels.size:
+        raise DataError("the two-tone levels repeat")
+    fundamental_slope = float(np.polyfit(levels, fundamental, 1)[0])
+    product_slope = float(np.polyfit(levels, product, 1)[0])
+    if abs(fundamental_slope - 1) > tolerance / 3:
+        raise DataError(f"the fundamental rises {fundamental_slope:.3f} dB a dB, so the output is compressed")
+    if abs(product_slope / fundamental_slope - 3) > tolerance:
+        raise DataError(f"the third-order product rises {product_slope:.3f} dB a dB, not 3 to 1")
+    return product_slope, fundamental_slope, float(np.mean(levels + (fundamental - product) / 2))
+
+
 # TIA
 def tia_transimpedance(r2, c2, frequency, gain=FIXED["tia"]["gain"], pole=FIXED["tia"]["pole"], c1=FIXED["tia"]["c1"]):
     """(out_p - out_n) / (current into if_p - current into if_n) of the model's TIA."""
