@@ -6,8 +6,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wurx import model  # noqa: E402
@@ -30,14 +28,14 @@ DRIVES = [0.1, 0.2, 0.4, 0.3]
 DRIVE_STOP = 10e-9
 DRIVE_PERIODS = 8
 
-# Two-tone levels, available power of each tone. The model's baseband takes about 0.5 us to
-# settle below the -110 dBc that the products reach at the lowest level, so these windows start later.
+# Two-tone levels, available power of each tone. At 0.1 us the model's baseband still carries a
+# settling tail near -75 dBc, above the -87 dBc of the product at the lowest level, so these windows start at 0.5 us.
 TWO_TONE_DBM = [-50.0, -45.0, -40.0, -35.0]
 TWO_TONE_STOP = 1.5e-6
 TWO_TONE_START = 0.5e-6
 
-# The gain test's transient is cut to 1.1 us, with the 1 us window from 0.1 us: the
-# baseband has settled by then, and the 1.5 us of the conv_gain deck would double the bench time.
+# The gain test's transient is cut from 1.5 to 1.1 us, with the 1 us window from 0.1 us. The
+# transistors' gain moves by under 0.005 dB from the later window, and the cut saves about 80 s a run.
 GAIN_STOP = 1.1e-6
 GAIN_START = 0.1e-6
 WINDOW = PERIODS / IF_FREQUENCY
@@ -184,7 +182,7 @@ def extend_top(text, lines):
     return replace_once(text, "\n.ends wurx_fe", "\n" + lines.strip() + "\n.ends wurx_fe", "the top")
 
 
-def fit_deck(vdd, steps):
+def fit_deck(steps):
     """The fit deck with ammeters at the LNA input and the TIA inputs, and the nets at the TIA."""
     text = expand(FIT_BODY)
     text = replace_once(text, LO_SQUARE, LO_HELD, "the LO source")
@@ -263,7 +261,7 @@ def main(vdd, folder):
     started = time.monotonic()
 
     # TRANSISTOR FITS
-    text, plus, minus = fit_deck(vdd, lambda plus, minus: fit_steps(vdd, plus, minus))
+    text, plus, minus = fit_deck(lambda plus, minus: fit_steps(vdd, plus, minus))
     output = run(text, "model_fits", folder)
     vcm = values(output, "vcm")
     if list(vcm) != [0] or len(vcm[0]) != 1:
@@ -329,14 +327,14 @@ def main(vdd, folder):
 
     # TRANSISTOR GAIN
     conv_gain = (Path(__file__).resolve().parent / "conv_gain.sp").read_text()
-    circuit = conv_gain.split("\n.control", 1)[0]
-    title, circuit = circuit.split("\n", 1)
-    text = compose(title, circuit + GAIN_CONTROL.format(stop=GAIN_STOP, name="transistor_gain.dat"))
+    circuit = conv_gain.split("\n.control", 1)[0].split("\n", 1)[1]
+    text = compose("model: the gain test on the transistors", circuit + GAIN_CONTROL.format(stop=GAIN_STOP, name="transistor_gain.dat"))
     run(text, "transistor_gain", folder)
     transistor_gain = gain_db(baseband_amplitude(folder / "transistor_gain.dat"), GAIN_AVAILABLE)
 
     # FIGURES
     print("note: the model's parameters come from block runs of the transistors at this corner, with the extracted LNA")
+    print("note: both gains are the conv_gain test on a 1.1 us record, with the 1 us window from 0.1 us")
     print(f"gain_error_db = {abs(model_gain - transistor_gain):.4f}")
     print(f"model_gain_db = {model_gain:.4f}")
     print(f"transistor_gain_db = {transistor_gain:.4f}")

@@ -204,7 +204,10 @@ the model and CI time.
        transistors together, so model_gain cannot catch it.
      - serious
      - A slip in something that the fits hold fixed, aimed at model_gain.
-     - Open: comes with the model, listed in ``signoff/pending``.
+       Every fit holds the mixer in one phase, so the LO commutation is
+       what they hold fixed.
+     - Row ``model_gain`` at every corner. The planted fault on the length
+       of the lo_sw_n pull-down in the LO buffer fails it.
    * - R13
      - ``signoff sim --corner`` takes only defined corners, and every
        configuration in ``signoff/`` runs whole in CI.

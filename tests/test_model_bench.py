@@ -71,7 +71,7 @@ def test_fit_deck_holds_the_lo_and_places_the_test_parts(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    text, plus, minus = bench.fit_deck(1.8, lambda plus, minus: bench.fit_steps(1.8, plus, minus))
+    text, plus, minus = bench.fit_deck(lambda plus, minus: bench.fit_steps(1.8, plus, minus))
     assert (plus, minus) == ("if_p", "if_n")
     assert "wurx_lo_source\n" not in text.split(".ends wurx_lo_source")[-1]
     assert "vlo_n lo_n 0 {vdd}" in text

@@ -103,6 +103,7 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot, ff_h
 | bias_start | enable step and slow supply ramp of the bias block, loaded by the real blocks with an ammeter in each bias line |
 | lna_gain | LNA output gains, mute shift and CS gain per code at 917 MHz |
 | saturation | least Vds - Vdsat of every signal-path device at trim codes 0, 8 and 15; the LNA's devices are found by their nets in the netlist |
+| model | block runs of the transistors that fit the Verilog-A model at the corner (LNA per-code gains and input admittance, follower transconductance and compression, TIA transimpedance), the model and the transistors on the gain test, and a two-tone IIP3 on the model |
 | trim_table | no row: the per-code CS reading of the trim at tt, run by `make table` |
 
 The noise figure is a cascade estimate from .noise, because ngspice has no periodic noise analysis. The source resistor is held at 290 K through its dtemp at every corner.
