@@ -84,7 +84,7 @@ The planted fault tests/faults/lobuf_pulldown_length.patch types the length of t
 | ff_hot | 1.295 | 24.927 |
 | ff_hot_lowv | 1.616 | 23.707 |
 
-model_gain fails at every corner, by the least margin at tt, while the gain row still holds (23.7 dB at ff_hot_lowv against 20 dB), so only the model's comparison finds this slip.
+model_gain fails at every corner, by the least margin at tt, while the transistors' gain on the same test stays at 23.7 dB or more (least at ff_hot_lowv), above the 20 dB of the gain row. The conv_gain bench itself was not run with the patch.
 
 ## Drawn LNA
 layout/wurx_lna.tcl draws the LNA on the kit's generators in about 402 by 80 um (32,155 um2). The upper row holds the decoupling and coupling capacitors over the bias and RF devices, the load array with the trim switches beside it, and the cascode decoupling. The lower row holds the logic, the bias multiplier, the CG device with a dummy finger on each side, and the CS device interdigitated with its diode (74 and 8 fingers of 5 um, a dummy at each end). Every RF device has a guard ring, and every substrate tap is on vss. The DC devices (the multiplier and the trim switches) and the cascode are drawn in fewer, wider fingers, which brings the extraction to 177 MOS devices and keeps the transient benches about 1.8 times as long as with the schematic. The script checks every generated cell against what it asked for, so a MIM capacitor cut to 30 um stops the build.
