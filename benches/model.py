@@ -34,10 +34,13 @@ TWO_TONE_DBM = [-50.0, -45.0, -40.0, -35.0]
 TWO_TONE_STOP = 1.5e-6
 TWO_TONE_START = 0.5e-6
 
-# The gain test's transient is cut from 1.5 to 1.1 us, with the 1 us window from 0.1 us. The
-# transistors' gain moves by under 0.005 dB from the later window, and the cut saves about 80 s a run.
-GAIN_STOP = 1.1e-6
+# The gain test's transient is cut from 1.5 to 0.6 us, with one IF period from 0.1 us. Both gains
+# move by under 0.005 dB from the conv_gain window (two periods from 0.5 us), and the cut saves
+# about 110 s a run. One IF period holds 457.5 LO periods, but the TIA leaves the LO's residue at
+# the baseband some 60 dB below the IF tone.
+GAIN_STOP = 0.6e-6
 GAIN_START = 0.1e-6
+GAIN_PERIODS = 1
 WINDOW = PERIODS / IF_FREQUENCY
 
 # the 916 MHz product of the 917 and 918 MHz tones
@@ -233,7 +236,7 @@ def follower_drive(folder, index):
 
 def baseband_amplitude(path):
     time_points, (positive, negative) = read_wrdata(path, 2)
-    return abs(tone(time_points, positive - negative, IF_FREQUENCY, GAIN_START, PERIODS))
+    return abs(tone(time_points, positive - negative, IF_FREQUENCY, GAIN_START, GAIN_PERIODS))
 
 
 def whole_periods(frequency):

@@ -179,8 +179,9 @@ the model and CI time.
      - serious
      - One transistor run a sample and one model-only run; one sample held to
        about 30 s; no fault aimed at the balance rows.
-     - Open: comes with the model, listed in ``signoff/pending``. The balance
-       bench already takes every transistor figure of a sample from one run.
+     - Rows ``trim_choice`` and ``trim_range`` over 30 samples at every
+       corner, each sample one transistor run and one run of the model
+       alone. Two samples at ss_cold took 17.0 and 19.8 s.
    * - R10
      - Extracted devices are renumbered, so device probes into the LNA void
        the wakeup, lna_gain and bias_start runs, and nf finds no LNA device.
