@@ -369,3 +369,60 @@ only the specification and the changed plan, and who could run the benches.
      - minor
      - The design notes give the corrected reasoning and budget.
      - Rows ``nf``, ``gain`` and ``i_active``.
+
+Review of the model and the trim on the model
+---------------------------------------------
+
+The plan's model, the trim run on the model, the model's planted fault and the
+CI budget were read by a reviewer who had only the specification and the
+changed plan, and who ran the model bench at ss_cold and ff_hot, the bench at
+ff_hot on a copy with the fault, and a two-tone deck of the transistor LNA at
+ss_cold. The balance bench and the other corners were not run in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The planted fault on the lo_sw_n pull-down moves no fitted parameter
+       of the model: at ff_hot model_gain_db stays 26.222 dB and iip3_dbm
+       -7.475 dBm, while the transistors fall from 26.243 to 24.927 dB.
+     - moderate
+     - No change. The fault is aimed at what the fits hold fixed, so that
+       the model's figure gain_error_db moves (0.020 to 1.295 dB at ff_hot).
+       A slip that the fits carry (R1, R2) moves the model and the
+       transistors together and leaves gain_error_db unmoved, so it could
+       not fail model_gain.
+     - The fault's rerun of ``spec:model_gain`` at five corners.
+   * - W2
+     - With the model bench at about 245 s a corner and the fault's reruns
+       run last, CI was estimated at 1560 to 1706 s against the 1800 s aim.
+     - moderate
+     - The bench's gain test is one IF period of a 0.6 us record, which
+       moves both gains by under 0.005 dB; the bench took 154 s at tt.
+     - The run time that ``.ci/run`` prints.
+   * - W3
+     - The committed per-code table spans -1.82 to +1.73 dB around code 8
+       with steps of 0.17 to 0.32 dB, less than the plan's +-2.6 dB. At
+       ff_hot_lowv the best code reaches 14, one code from the end, and 30
+       fixed-seed samples cannot show a 3 sigma margin.
+     - moderate
+     - No change yet. The range follows the CS current's supply dependence
+       of V1 and V2; a cascode gate bias that does not follow vdd would
+       bring ff_hot_lowv toward the middle of the range.
+     - Row ``trim_range`` over 30 samples at every corner.
+   * - W4
+     - The model's only third-order term is the followers' tanh. A
+       two-tone deck of the transistor LNA at ss_cold gave an LNA output
+       IIP3 near +0.4 to +2.9 dBm (slope 3.8 to 1), which would lower the
+       model's -5.47 dBm by about 0.6 to 1.0 dB if the products add in
+       phase.
+     - minor
+     - The datasheet and the design notes say that iip3_dbm leaves out the
+       LNA's third order.
+     - Stretch row ``iip3``; not covered by a transistor two-tone in CI.

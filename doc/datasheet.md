@@ -76,16 +76,72 @@ The enable sequence is:
 
 test_cg mutes the follower on out_cs and test_cs mutes the follower on out_cg. A muted follower's mute switch is open and a dummy load of the same impedance is switched onto its output, so the LNA's outputs move by less than 0.1 dB between modes (row mute_shift). A tester can therefore read the CG-only and the CS-only gain at the baseband outputs with the LO running, each as the 2 MHz output amplitude for a known RF input.
 
-The trim procedure sets the code from those two readings alone:
+The trim procedure (wurx/trim.py) sets the code from those two readings alone:
 1. Set code 8 and read the CG-only gain (test_cg asserted) and the CS-only gain (test_cs asserted).
-2. Map their gap through the per-code CS gain table (wurx/data/cs_gain_table.csv, design data from the extracted LNA at tt) to the code whose CS gain closes it.
+2. Map their gap through the per-code CS gain table (wurx/data/cs_gain_table.csv, design data from the model on the extracted LNA's figures at tt) to the code whose CS gain closes it.
 3. Set that code and read both gains once more.
 4. Step one code if the table says that the step closes the remaining gap further.
-5. Store the code in the chip's trim register, which drives trim0 to trim3, and release both test pins.
 
-The procedure is wurx/trim.py. In the balance bench it runs on the model, which takes each mismatch sample's half-path gains from a transistor run of that sample, and the chosen code is then judged on the transistors of the same run against the code of least imbalance in a sweep of all 16 codes.
+In production the steps are:
+1. Power up with en high, both test pins low and code 8, the LO running at 915 MHz, and a 917 MHz tone at about -50 dBm available at the RF pin.
+2. Wait for the wake-up time, then run the procedure above, reading each gain as the 2 MHz amplitude between bb_p and bb_n.
+3. Release both test pins and keep the chosen code on trim0 to trim3 from the chip's own trim store.
+4. Read the conversion gain once more with both followers active as the final check.
+
+In the balance bench the procedure runs on the model, which takes each mismatch sample's figures from a transistor run of that sample (the LNA's outputs at all 16 codes, each follower's transconductance through its mute switch and R1, and the TIA's transimpedance). The chosen code is then judged on the transistors of the same run against the code of least imbalance in a sweep of all 16 codes.
+
+## Behavioural model
+
+model/wurx_fe.va is a continuous-time Verilog-A model of the macro, compiled by OpenVAF (`make model`), and model/wurx_fe_model.spice wires its modules into the subcircuit wurx_fe_model with the pins of the macro. It is meant for system runs that are too long for the transistors, such as linearity and long records.
+
+| Module | Equation | Parameters |
+|---|---|---|
+| wurx_lna_model | input admittance g_in + j w c_in; each half-path out = G v(rf_in), with 1/G = y0 + b0 y1 + b1 y2 + b2 y3 + b3 y4 over the trim bits | fitted at 15 codes, code 5 held out |
+| wurx_fvf_model | current into the mixer i_max tanh(gm v(in) / i_max), zero when muted | gm from AC, i_max from three drive levels, a fourth held out |
+| wurx_mixer_model | each input current steered by m = tanh(10 V(lo_p, lo_n) / v_lo) | held fixed, driven by a sine LO |
+| wurx_tia_model | R2 parallel C2 around an OTA of gain 1000 with one pole, C1 at each input, soft output limit | R2 and C2 from the transimpedance at 2 MHz |
+
+The model has no parameters of its own: the model bench fits every one from block runs of the transistors at the corner where it is used and writes them as .model cards (wurx/model.py). It holds the LO commutation fixed, which a slip in the LO buffer would break, and the planted fault on the lo_sw_n pull-down is there to show that the gain comparison catches it. The model holds no noise and no mismatch.
 
 ## Curves
+
+The plots are drawn by doc/plots.py from the run named in each title. Every curve but the two-tone response is from the transistors with the LNA extracted, and the two-tone response is from the model.
+
+S11 at the source side of the bond wire stays below -10 dB from 800 to 1000 MHz at every corner. The match is worst at ss_hot, where the CG device's transconductance is lowest.
+
+![S11](plots/s11.png)
+
+The conversion gain changes by only CHANGE_DB dB from 800 to 1000 MHz at a fixed 2 MHz IF, because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
+
+![Conversion gain against RF frequency](plots/gain_sweep.png)
+
+The baseband output at -50 dBm, 917 MHz RF and 915 MHz LO is a clean 2 MHz tone at every corner.
+
+![Baseband output](plots/conv_gain.png)
+
+The noise factor splits into the source, the LNA, the followers, the rest of the RF side, the noise folded from the LO harmonics and the back end (R1, switches and TIA). The LNA's share is what the noise cancelling leaves.
+
+![Noise factor shares](plots/nf_shares.png)
+
+Trim removes most of the magnitude imbalance over mismatch. The phase error is set by the layout's capacitance and changes little with the code.
+
+![Imbalance before and after trim](plots/balance.png)
+
+From power-down the bias currents settle well within 2 us, and the baseband common mode follows once the TIA's pull-ups have freed its first stage.
+
+![Bias currents at wake-up](plots/wakeup_bias.png)
+
+![Baseband common mode at wake-up](plots/wakeup.png)
+
+The TIA's differential and common-mode loops and the follower's loop, active and muted, are stable with the margins of the characteristics table.
+
+![TIA loop gain](plots/tia_loop.png)
+
+![Follower loop gain](plots/fvf_loop.png)
+
+On the model, the wanted tone rises 1 to 1 and the third-order product 3 to 1 with the input, and their lines meet at the IIP3. The model's only third-order term is the followers' tanh, fitted from the transistors, and the LNA, switches and OTA are linear in it, so the intercept is that of the followers referred to the input. A two-tone run of the transistor LNA at ss_cold puts the LNA's own third order about 0.6 to 1.0 dB below that in the worst case, where its products add in phase with the followers'.
+
+![Two-tone response on the model](plots/two_tone.png)
 
 ## Layout
 

@@ -72,7 +72,7 @@ The CG half-path is predicted at the held-out code within 0.002 dB and 0.006 deg
 Notes:
 - The model is above the transistors at every corner but ff_hot, and most at ss_hot. The mixer of the model is an ideal commutator (tanh of a sine LO with sharpness 10, 0.04 dB below a square wave), while the transistors' LO edges are slowest at ss. The model's R2 is the fitted one, so the extra R2 that makes up the edge loss raises both gains alike, and the edge loss itself appears only in the transistors.
 - The follower compresses more like a hard limit than a tanh. At tt its gain falls by 0.07 dB at 0.2 V on its input, 0.47 dB at 0.3 V and 1.3 dB at 0.4 V, so the fitted tanh is about 0.25 dB too compressed at the held-out 0.3 V. The fit works on each reading's gain against that of 0.1 V, because the 10 ns records still carry a start-up tail that scales with the drive.
-- All third-order distortion of the model is in the follower's tanh. The LNA, the switches and the OTA are linear in the model (the TIA's output limiter is of ninth order), so iip3_dbm is the followers' intercept referred to the input, and the tanh fit makes it pessimistic for the followers themselves.
+- All third-order distortion of the model is in the follower's tanh. The LNA, the switches and the OTA are linear in the model (the TIA's output limiter is of ninth order), so iip3_dbm is the followers' intercept referred to the input, and the tanh fit makes it pessimistic for the followers themselves. A two-tone deck of the transistor LNA alone at ss_cold, run once outside CI, put the LNA's own output IIP3 near +0.4 to +2.9 dBm with a slope of 3.8 to 1, so if its products add in phase with the followers', the front end's intercept lies about 0.6 to 1.0 dB below iip3_dbm.
 
 The planted fault tests/faults/lobuf_pulldown_length.patch types the length of the lo_sw_n pull-down XMNI as 1.5 um in place of 0.15 um. lo_sw_n falls slowly and the switch phases overlap, while every fit still sees the mixer held in one phase. On a patched copy of commit 43415de the bench gave:
 
