@@ -48,7 +48,7 @@ CROSSING_RUNS = build/crossings
 CROSSING_JOBS ?= 3
 CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 1
 
-crossings: layout
+crossings: layout model
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
 	git rev-parse HEAD > $(CROSSING_RUNS)/commit

@@ -27,8 +27,10 @@ PINS = {"cg_only": "vtest_cg", "cs_only": "vtest_cs"}
 FOLLOWER_CURRENT_MAX = 1e-3
 
 # MODEL TRANSIENT
+# One IF period from 0.1 us, a 0.6 us record, as in the model bench's gain test
 AVAILABLE = 1e-3  # V peak, -50 dBm
-WINDOW_START = 0.2e-6
+WINDOW_START = 0.1e-6
+READING_PERIODS = 1
 STEP = 20e-12
 
 # TRANSISTOR RUN
@@ -206,12 +208,12 @@ def transistor_figures(output, vdd):
 def baseband_db(path, start):
     """The 2 MHz amplitude of bb_p - bb_n in a wrdata file, in dB against the available input."""
     time, (positive, negative) = read_wrdata(path, 2)
-    amplitude = abs(tone(time, positive - negative, IF_FREQUENCY, start, PERIODS))
+    amplitude = abs(tone(time, positive - negative, IF_FREQUENCY, start, READING_PERIODS))
     return float(gain_db(amplitude, AVAILABLE))
 
 
 def model_steps(code, mode, vdd, name):
-    stop = WINDOW_START + PERIODS / IF_FREQUENCY
+    stop = WINDOW_START + READING_PERIODS / IF_FREQUENCY
     return CODE.format(levels=trim_levels(code, vdd)) + MODEL_READING.format(
         pin=PINS[mode], vdd=vdd, step=STEP, stop=stop, name=name
     )

@@ -128,7 +128,7 @@ alter @i.xfe.iinject_n[acmag] = 0
 DRIVE_POINT = """
 alter @v.xfe.vdrive_cg[sin] = [ 0 {amplitude} {frequency} ]
 alter @v.xfe.vdrive_cs[sin] = [ 0 {amplitude} {frequency} 0 0 180 ]
-tran 5p {stop} 0 5p
+tran 10p {stop} 0 10p
 wrdata {name} v(xfe.fvf_cg_in) v(xfe.fvf_cs_in) i(v.xfe.vsense_{plus}) i(v.xfe.vsense_{minus})
 """
 

@@ -181,7 +181,7 @@ def test_baseband_reading_is_the_differential_tone_against_the_available_input(t
 def test_baseband_reading_fails_on_a_missing_short_or_garbled_record(tmp_path):
     with pytest.raises(DataError):
         balance.baseband_db(tmp_path / "none.dat", 0.2e-6)
-    write_record(tmp_path / "short.dat", 10e-3, stop=1.0e-6)
+    write_record(tmp_path / "short.dat", 10e-3, stop=0.6e-6)
     with pytest.raises(DataError):
         balance.baseband_db(tmp_path / "short.dat", 0.2e-6)
     write_record(tmp_path / "bad.dat", 10e-3)

@@ -19,7 +19,7 @@ wurx is the analog front end of a duty-cycled 915 MHz wake-up receiver, built as
 
 ## Results
 
-The figures below are from `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` on commit f95d160, at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads. The front end's verdict was SIGNOFF OPEN: every transistor row is met, and the model's row waits for the Verilog-A model, as signoff/pending says. The drawn LNA's verdict was SIGNOFF PASS, with zero DRC errors, an LVS match and the planted layout fault caught. Balance rows run 30 mismatch samples a corner. The last three rows are the project's own.
+The figures below are from `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` on commit 04ae704, at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads, and the model's figures come from the Verilog-A model fitted at each corner. Both verdicts were SIGNOFF PASS: every binding row is met, both planted circuit faults and the layout fault are caught, and the drawn LNA has zero DRC errors and an LVS match. The stretch row of the untrimmed imbalance is missed at ff_hot_lowv and stays listed in signoff/pending. Balance rows run 30 mismatch samples a corner. signoff labels every row of this configuration as schematic, so the netlist below is read from each run's cells.spice. The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below are from `signoff run signoff/wurx.toml` and `signoff run sign
 | Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 25.168 | dB | ff_hot_lowv | 25.168 | 28.888 | met, extracted LNA |
 | Conversion gain 2 us after enable, from power-down | at least 20 | 28.051 | dB | tt | 28.051 | 28.051 | met, extracted LNA |
 | Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 7.9366 | dB | ff_hot_lowv | 5.0837 | 7.9366 | met, extracted LNA |
-| LNA output gain imbalance after trim, magnitude | at most 1 | 0.3034 | dB | ss_cold sample 27 | 0.0017 | 0.3034 | met, extracted LNA |
+| LNA output gain imbalance after trim, magnitude | at most 1 | 0.3031 | dB | ff_hot sample 6 | 0.0017 | 0.3031 | met, extracted LNA |
 | LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 9.65 | deg | ff_hot_lowv sample 27 | 0.002 | 9.65 | met, extracted LNA |
 | LNA output gain imbalance at the default code | at most 1 | 1.5255 | dB | ff_hot_lowv sample 27 | 0.0039 | 1.5255 | missed (stretch), extracted LNA |
 | LNA output phase error at the default code | at most 10 | 4.504 | deg | ss_hot sample 8 | 1.835 | 4.504 | met (stretch), extracted LNA |
@@ -36,12 +36,12 @@ The figures below are from `signoff run signoff/wurx.toml` and `signoff run sign
 | Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.7755 | us | ss_hot | 0.2363 | 0.7755 | met, extracted LNA |
 | Active supply current, bench reference excluded | at most 12 | 10.859 | mA | tt | 10.859 | 10.859 | met, extracted LNA |
 | Power-down supply current, bench reference excluded | at most 2 | 0.37594 | uA | ff_hot | 0.37594 | 0.37594 | met, extracted LNA |
-| TIA differential loop phase margin | at least 60 | 84.63 | deg | ff_hot_lowv | 84.63 | 104.9 | met, extracted LNA |
-| TIA common-mode loop phase margin | at least 45 | 61.43 | deg | ff_hot | 61.43 | 77.33 | met, extracted LNA |
+| TIA differential loop phase margin | at least 60 | 84.63 | deg | ff_hot_lowv | 84.63 | 104.9 | met, schematic, no LNA in the bench |
+| TIA common-mode loop phase margin | at least 45 | 61.43 | deg | ff_hot | 61.43 | 77.33 | met, schematic, no LNA in the bench |
 | Flipped voltage follower loop phase margin | at least 45 | 58.76 | deg | ss_cold | 58.76 | 63.13 | met, extracted LNA |
 | Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.18367 | us | ss_hot | 0 | 0.18367 | met, extracted LNA |
-| Conversion gain of the Verilog-A model against the transistors | at most 1 |  | dB |  |  |  | not measured |
-| Input third-order intercept on the model | at least -12 |  | dBm |  |  |  | not measured (stretch) |
+| Conversion gain of the Verilog-A model against the transistors | at most 1 | 0.4579 | dB | ss_hot | 0.0207 | 0.4579 | met, model against extracted LNA |
+| Input third-order intercept on the model | at least -12 | -7.643 | dBm | ss_hot | -7.643 | -5.472 | met (stretch), model |
 | LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.02275 | dB | ff_hot_lowv | 0.0074123 | 0.02275 | met, extracted LNA |
 | Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 6.323 | mV | ss_hot | 2.771 | 6.323 | met, extracted LNA |
 | Least Vds - Vdsat of the signal-path devices, trim codes 0, 8 and 15 | at least 0 | 29.38 | mV | ss_hot | 29.38 | 116.22 | met, extracted LNA |
@@ -54,7 +54,7 @@ The drawn LNA's own configuration:
 
 The LNA is about 402 by 80 um (32,155 um2) with 1.82 pF of wiring capacitance in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). doc/design.md lists the figures that moved between the LNA's schematic and its extraction. doc/crossings.md holds the crossing corners, run outside CI by `make crossings`. The conversion gain against RF frequency, with the LO 2 MHz below the RF, is run outside CI by `make curves`. At tt on commit 722893c (`signoff sim curves/wurx_curves.toml gain_sweep --corner tt`, LNA extracted) it is 28.13 dB at 800 MHz, 28.05 dB at 917 MHz and 27.98 dB at 1000 MHz, so it falls by 0.16 dB across the band. The LNA is simulated from its extraction and the other blocks from their schematics, and the 917 MHz point equals the conv_gain figure at tt in the table above.
 
-The plots in doc/plots come from the same run (LNA extracted): S11 at every corner (s11.png), the baseband output at -50 dBm (conv_gain.png), the wake-up of the baseband common mode from outputs at vdd (wakeup.png) and the TIA loop gain at tt (tia_loop.png). `python3 doc/plots.py RUN LABEL SWEEP SWEEP_LABEL` writes them again after a run, from the spec folder of `signoff run signoff/wurx.toml` (build/signoff/wurx/spec) and the run folder of `make curves` (build/curves/gain_sweep/tt/spec/gain_sweep/tt), and `--out FOLDER` writes them elsewhere. It also draws the conversion gain against RF frequency (gain_sweep.png), the shares of the noise factor at every corner (nf_shares.png), the LNA output imbalance at the default code and after trim over the mismatch samples (balance.png), the bias currents waking from power-down at tt (wakeup_bias.png), the follower loop gain active and muted (fvf_loop.png) and the model's two-tone response with its IIP3 (two_tone.png, from model/tt/two_tone.csv and the iip3_dbm that the model bench prints). Each label must say whether its run simulated the schematic or the extracted layout. A plot whose data is missing stops the script before any file is written. These six plots are not in doc/plots yet, because no run holds the model's two-tone file.
+The plots in doc/plots come from the same run (LNA extracted) and from one run of `make curves` on commit 42729b8 (LNA extracted), whose circuits and benches are those of 04ae704: S11 at every corner (s11.png), the conversion gain against RF frequency at a 2 MHz IF at tt (gain_sweep.png), the baseband output at -50 dBm (conv_gain.png), the shares of the noise factor at every corner (nf_shares.png), the LNA output imbalance at the default code and after trim over the mismatch samples (balance.png), the bias currents and the baseband common mode waking from power-down (wakeup_bias.png, wakeup.png), the TIA and follower loop gains (tia_loop.png, fvf_loop.png) and the model's two-tone response with its IIP3 at tt (two_tone.png). doc/datasheet.md shows them with the electrical characteristics. `python3 doc/plots.py RUN LABEL SWEEP SWEEP_LABEL` writes them again after a run, from the spec folder of `signoff run signoff/wurx.toml` (build/signoff/wurx/spec) and the run folder of `make curves` (build/curves/gain_sweep/tt/spec/gain_sweep/tt), and `--out FOLDER` writes them elsewhere. Each label must say whether its run simulated the schematic or the extracted layout. A plot whose data is missing stops the script before any file is written. `python3 doc/characteristics.py RUN LABEL` writes the datasheet's characteristics table from the same spec folder.
 
 Design notes, with the places where the circuit departs from its plan, are in doc/design.md. The design review table is doc/design_review.rst, and doc/failures holds a short note for each design failure met on the way.
 
@@ -124,6 +124,6 @@ make typical
 make test
 ```
 
-`make layout` draws the LNA into build/layout (every simulation target draws it first). `make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off of signoff/wurx.toml (`make signoff CONFIG=signoff/wurx_lna.toml` that of the drawn LNA), `make crossings` runs the crossing corners outside CI and writes doc/crossings.md, `make curves` runs the gain sweep into build/curves/gain_sweep (about 20 minutes, two ngspice runs at a time), and `.ci/run` is what CI runs.
+`make layout` draws the LNA into build/layout and `make model` compiles the Verilog-A model into build/model (every simulation target does both first). `make sim BENCH=s11 CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off of signoff/wurx.toml (`make signoff CONFIG=signoff/wurx_lna.toml` that of the drawn LNA), `make crossings` runs the crossing corners outside CI and writes doc/crossings.md, `make curves` runs the gain sweep into build/curves/gain_sweep (about 20 minutes, two ngspice runs at a time), and `.ci/run` is what CI runs.
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. `signoff run signoff/wurx.toml` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. `signoff run signoff/wurx.toml` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is on the pending list, signoff/pending, which CI prints.

@@ -5,7 +5,7 @@ The macro follows the plan in "Wake-up receiver front end: architecture" with th
 ## Gain
 The plan's LNA gain of 2 gm1 Rcg (22.9 dB) leaves out the output resistance of the CG device, about 2.9 kohm beside Rcg, which costs about 1.1 dB. R2 is about 1.1 kohm instead of 1 kohm, which makes up the loss at the LO edges.
 
-R1 is about 215 ohm instead of the plan's 380 ohm, for the noise figure at ff_hot_lowv (below). With the mute switch and the mixer switch, R1 + Ron is near 290 ohm, so the back end gives (2/pi) R2 / (R1 + Ron), about 7.7 dB, against the plan's 2.9 dB. The conversion gain is therefore 28.1 dB at tt, 28.9 dB at ss_cold, 27.5 dB at ss_hot, 26.2 dB at ff_hot and 25.2 dB at ff_hot_lowv (conv_gain). The baseband output at -50 dBm is about 18 to 28 mV, far below the output swing, but the larger gain leaves less room for large inputs, which the IIP3 on the model will show.
+R1 is about 215 ohm instead of the plan's 380 ohm, for the noise figure at ff_hot_lowv (below). With the mute switch and the mixer switch, R1 + Ron is near 290 ohm, so the back end gives (2/pi) R2 / (R1 + Ron), about 7.7 dB, against the plan's 2.9 dB. The conversion gain is therefore 28.1 dB at tt, 28.9 dB at ss_cold, 27.5 dB at ss_hot, 26.2 dB at ff_hot and 25.2 dB at ff_hot_lowv (conv_gain). The baseband output at -50 dBm is about 18 to 28 mV, far below the output swing. The IIP3 on the model is -7.6 to -5.5 dBm (the model section below).
 
 ## Noise
 At ff_hot_lowv the first cut gave 9.07 dB against the 9 dB limit. The back end was the largest term, and in it R1, the OTA's input pair and R2. A lower R1 lowers its own noise and the OTA noise referred to the R1 input, which scales as (R1 + Ron + R2) / R2, although the OTA's noise gain 1 + R2 / (R1 + Ron) rises from about 3.2 to about 4.8. Each follower now runs at 1.0 mA, and the OTA pair's bodies sit at vdd, which lifts its tail out of near-triode at ff_hot_lowv and raises the loop gain (the note on the noise figure at ff_hot_lowv). A bias that tracks the poly resistors was not needed.
@@ -49,15 +49,15 @@ The Verilog-A model (model/wurx_fe.va) takes every parameter from block runs of 
 | TIA | R2, C2, vcm | AC at 2 MHz of a differential current injected at the mixer inputs, read at the TIA inputs; vcm from the operating point |
 | Mixer | v_lo = vdd | none: sharpness, OTA gain and pole, C1 and swing are held fixed |
 
-The bench then runs the conv_gain test on the model (model_deck, with a sine LO) and on the transistors, each on a 1.1 us record with the 1 us window from 0.1 us, and a two-tone test on the model at -50, -45, -40 and -35 dBm a tone (917 and 918 MHz), with the 916 MHz product read at 1 MHz and the window from 0.5 us. The transistor gains agree with the conv_gain row figures of the README within 0.003 dB at every corner.
+The bench then runs the conv_gain test on the model (model_deck, with a sine LO) and on the transistors, each on a 0.6 us record with one IF period from 0.1 us, and a two-tone test on the model at -50, -45, -40 and -35 dBm a tone (917 and 918 MHz), with the 916 MHz product read at 1 MHz and the window from 0.5 us. The transistor gains agree with the conv_gain figures of the same run within 0.01 dB at every corner.
 
-The figures below are from `signoff sim signoff/wurx.toml model --corner CORNER` on commit 43415de (extracted LNA).
+The figures below are from `signoff run signoff/wurx.toml` on commit 04ae704 (extracted LNA), in which the gain test is one IF period of a 0.6 us record from 0.1 us. On commit 43415de, with a 1.1 us record and two periods, the same bench gave gains within 0.005 dB of these.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowv |
 |---|---|---|---|---|---|
-| gain_error_db | 0.041 | 0.287 | 0.463 | 0.020 | 0.155 |
-| model_gain_db | 28.092 | 29.177 | 28.008 | 26.222 | 25.323 |
-| transistor_gain_db | 28.051 | 28.890 | 27.544 | 26.243 | 25.169 |
+| gain_error_db | 0.039 | 0.283 | 0.458 | 0.021 | 0.155 |
+| model_gain_db | 28.092 | 29.176 | 28.006 | 26.222 | 25.323 |
+| transistor_gain_db | 28.052 | 28.893 | 27.548 | 26.243 | 25.169 |
 | iip3_dbm | -6.53 | -5.47 | -7.64 | -7.48 | -6.88 |
 | im3_slope | 2.994 | 2.998 | 2.994 | 2.994 | 2.994 |
 | fvf_cg_i_max_ma | 1.450 | 1.731 | 1.114 | 1.159 | 1.125 |
@@ -65,26 +65,26 @@ The figures below are from `signoff sim signoff/wurx.toml model --corner CORNER`
 | lna_cs_holdout_error_db | 0.003 | 0.015 | -0.029 | -0.044 | -0.004 |
 | lna_cs_holdout_error_deg | 0.049 | 0.074 | -0.210 | -0.055 | 0.054 |
 | tia_r2_ohm | 1095.9 | 1218.2 | 1271.0 | 966.6 | 964.8 |
-| bench_time_s | 235 | 225 | 249 | 248 | 221 |
+| bench_time_s | 196 | 185 | 179 | 159 | 162 |
 
-The CG half-path is predicted at the held-out code within 0.002 dB and 0.006 degrees at every corner. The bench takes about 230 s, of which about 190 s is the transistors' gain transient and about 30 s the fit run.
+The CG half-path is predicted at the held-out code within 0.002 dB and 0.006 degrees at every corner. With eight benches sharing the machine, the bench took 160 to 200 s, most of it the transistors' gain transient; alone at tt it takes about 150 s.
 
 Notes:
 - The model is above the transistors at every corner but ff_hot, and most at ss_hot. The mixer of the model is an ideal commutator (tanh of a sine LO with sharpness 10, 0.04 dB below a square wave), while the transistors' LO edges are slowest at ss. The model's R2 is the fitted one, so the extra R2 that makes up the edge loss raises both gains alike, and the edge loss itself appears only in the transistors.
 - The follower compresses more like a hard limit than a tanh. At tt its gain falls by 0.07 dB at 0.2 V on its input, 0.47 dB at 0.3 V and 1.3 dB at 0.4 V, so the fitted tanh is about 0.25 dB too compressed at the held-out 0.3 V. The fit works on each reading's gain against that of 0.1 V, because the 10 ns records still carry a start-up tail that scales with the drive.
 - All third-order distortion of the model is in the follower's tanh. The LNA, the switches and the OTA are linear in the model (the TIA's output limiter is of ninth order), so iip3_dbm is the followers' intercept referred to the input, and the tanh fit makes it pessimistic for the followers themselves. A two-tone deck of the transistor LNA alone at ss_cold, run once outside CI, put the LNA's own output IIP3 near +0.4 to +2.9 dBm with a slope of 3.8 to 1, so if its products add in phase with the followers', the front end's intercept lies about 0.6 to 1.0 dB below iip3_dbm.
 
-The planted fault tests/faults/lobuf_pulldown_length.patch types the length of the lo_sw_n pull-down XMNI as 1.5 um in place of 0.15 um. lo_sw_n falls slowly and the switch phases overlap, while every fit still sees the mixer held in one phase. On a patched copy of commit 43415de the bench gave:
+The planted fault tests/faults/lobuf_pulldown_length.patch types the length of the lo_sw_n pull-down XMNI as 1.5 um in place of 0.15 um. lo_sw_n falls slowly and the switch phases overlap, while every fit still sees the mixer held in one phase. In the fault check of the same signoff run, the bench gave:
 
 | Corner | gain_error_db | transistor_gain_db |
 |---|---|---|
-| tt | 1.0002 | 27.092 |
-| ss_cold | 1.054 | 28.123 |
-| ss_hot | 1.814 | 26.194 |
-| ff_hot | 1.295 | 24.927 |
-| ff_hot_lowv | 1.616 | 23.707 |
+| tt | 0.997 | 27.094 |
+| ss_cold | 1.049 | 28.126 |
+| ss_hot | 1.806 | 26.200 |
+| ff_hot | 1.294 | 24.929 |
+| ff_hot_lowv | 1.615 | 23.708 |
 
-model_gain fails at every corner, by the least margin at tt, while the transistors' gain on the same test stays at 23.7 dB or more (least at ff_hot_lowv), above the 20 dB of the gain row. The conv_gain bench itself was not run with the patch.
+The model's figures do not move, because no fit sees the LO. model_gain fails at four corners, most clearly at ss_hot, ff_hot_lowv and ff_hot, while the transistors' gain on the same test stays at 23.7 dB or more, above the 20 dB of the gain row. The conv_gain bench itself was not run with the patch.
 
 ## Drawn LNA
 layout/wurx_lna.tcl draws the LNA on the kit's generators in about 402 by 80 um (32,155 um2). The upper row holds the decoupling and coupling capacitors over the bias and RF devices, the load array with the trim switches beside it, and the cascode decoupling. The lower row holds the logic, the bias multiplier, the CG device with a dummy finger on each side, and the CS device interdigitated with its diode (74 and 8 fingers of 5 um, a dummy at each end). Every RF device has a guard ring, and every substrate tap is on vss. The DC devices (the multiplier and the trim switches) and the cascode are drawn in fewer, wider fingers, which brings the extraction to 177 MOS devices and keeps the transient benches about 1.8 times as long as with the schematic. The script checks every generated cell against what it asked for, so a MIM capacitor cut to 30 um stops the build.
