@@ -80,7 +80,7 @@ def test_fit_deck_holds_the_lo_and_places_the_test_parts(tmp_path, monkeypatch):
         assert line in top
     assert "\nxfvf_cg fvf_cg_in i_p " in top and "\nxfvf_cs fvf_cs_in i_n " in top
     assert "vdrive_cg fvf_cg_in out_cg DC 0 SIN(0 0 917000000.0)" in top
-    assert text.count("echo \"lna ") == 16 and text.count("tran 5p") == len(bench.DRIVES)
+    assert text.count("echo \"lna ") == 16 and text.count("tran 10p") == len(bench.DRIVES)
 
 
 def test_fit_deck_fails_without_a_single_place_to_change(tmp_path):
