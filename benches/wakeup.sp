@@ -26,8 +26,10 @@ set currents = ( @m.xfe.xfvf_cg.xmps.msky130_fd_pr__pfet_01v8[id] @m.xfe.xfvf_cs
 
 * No RF runs here, so a 50 ps step limit serves: at 20 ps the figures came out the same at tt and
 * ss_cold, and the runs took a quarter longer.
+* The records of 1 us and 2.5 us gave the same figures at tt, ss_cold and ss_hot as records of 1.5 and
+* 3 us, in three quarters of the time, which CI needs.
 save $nodes $currents
-tran 20p 1.5u 0 50p
+tran 20p 1u 0 50p
 let lna_cg = v(vdd_rf) - v(xfe.out_cg)
 let lna_cs = v(vdd_rf) - v(xfe.out_cs)
 wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents
@@ -36,7 +38,7 @@ wrdata wakeup_reference.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents
 alterparam wake = 1
 reset
 save $nodes $currents
-tran 20p 3u 0 50p
+tran 20p 2.5u 0 50p
 let lna_cg = v(vdd_rf) - v(xfe.out_cg)
 let lna_cs = v(vdd_rf) - v(xfe.out_cs)
 wrdata wakeup.dat v(bb_p) v(bb_n) v(xfe.vcm) lna_cg lna_cs $currents

@@ -404,7 +404,14 @@ ss_cold. The balance bench and the other corners were not run in this review.
        run last, CI was estimated at 1560 to 1706 s against the 1800 s aim.
      - moderate
      - The bench's gain test is one IF period of a 0.6 us record, which
-       moves both gains by under 0.005 dB; the bench took 154 s at tt.
+       moves both gains by under 0.005 dB; the bench took 154 s at tt. The
+       full run on commit 04ae704 then took 1406 s for the rows and 369 s
+       for the faults, because the fault check runs the model bench in two
+       waves and the wake-up bench, the longest, starts only after the 150
+       balance samples. The balance bench's model readings are now one IF
+       period of a 0.6 us record (the per-code table moved by 0.0008 dB),
+       and the wake-up bench's records 1 and 2.5 us, which gave the same
+       wake-up figures at tt, ss_cold and ss_hot.
      - The run time that ``.ci/run`` prints.
    * - W3
      - The committed per-code table spans -1.82 to +1.73 dB around code 8

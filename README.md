@@ -97,7 +97,7 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot, ff_h
 | receive | 3.2 us transient from power-down, gain 2 us after en rises (tt) |
 | nf | .noise of the whole macro at fLO and its odd harmonics up to 7 fLO, folded by 1/n^2, and a static .noise of R1, the mixer and the TIA at 2 MHz |
 | balance | two ngspice runs a mismatch sample: the transistors at the 16 trim codes with both followers active, with the figures that the model takes, then the model alone for the trim procedure's readings at the baseband outputs; imbalance after trim and at the default code, phase at every code |
-| wakeup | a reference run from the enabled operating point, then a 3 us run from power-down with both outputs pulled to vdd, en rising at 0.1 us |
+| wakeup | a 1 us reference run from the enabled operating point, then a 2.5 us run from power-down with both outputs pulled to vdd, en rising at 0.1 us |
 | supply, pd_current | short transients of the active and the power-down current |
 | tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads; the TIA is driven by both followers with R1 and Cdc and the mixer held in one phase |
 | bias_start | enable step and slow supply ramp of the bias block, loaded by the real blocks with an ammeter in each bias line |

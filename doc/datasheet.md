@@ -131,13 +131,13 @@ The model has no parameters of its own: the model bench fits every one from bloc
 
 ## Curves
 
-The plots are drawn by doc/plots.py from the run named in each title. Every curve but the two-tone response is from the transistors with the LNA extracted, and the two-tone response is from the model.
+The plots are drawn by doc/plots.py from the run named in each title: `signoff run signoff/wurx.toml` on commit 04ae704, and the gain sweep of `make curves` on commit 42729b8, whose circuits and benches are those of 04ae704. Every curve but the two-tone response is from the transistors with the LNA extracted, and the two-tone response is from the model.
 
 S11 at the source side of the bond wire stays below -10 dB from 800 to 1000 MHz at every corner. The match is worst at ss_hot, where the CG device's transconductance is lowest.
 
 ![S11](plots/s11.png)
 
-The conversion gain changes by only CHANGE_DB dB from 800 to 1000 MHz at a fixed 2 MHz IF, because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
+The conversion gain changes by only 0.16 dB from 800 to 1000 MHz (28.13 to 27.98 dB at tt) at a fixed 2 MHz IF, because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
 
 ![Conversion gain against RF frequency](plots/gain_sweep.png)
 
@@ -149,7 +149,7 @@ The noise factor splits into the source, the LNA, the followers, the rest of the
 
 ![Noise factor shares](plots/nf_shares.png)
 
-Trim removes most of the magnitude imbalance over mismatch. The phase error is set by the layout's capacitance and changes little with the code.
+Trim brings the magnitude imbalance below 0.31 dB in every sample. At ff_hot_lowv the default code leaves up to 1.53 dB, because the CS current falls with the supply there, and the best codes sit near the top of the range, where the phase error climbs about 1.2 degrees a code. The trimmed phase error therefore reaches 9.65 degrees there, against 4.5 degrees at most at the default code.
 
 ![Imbalance before and after trim](plots/balance.png)
 
