@@ -411,7 +411,8 @@ ss_cold. The balance bench and the other corners were not run in this review.
        balance samples. The balance bench's model readings are now one IF
        period of a 0.6 us record (the per-code table moved by 0.0008 dB),
        and the wake-up bench's records 1 and 2.5 us, which gave the same
-       wake-up figures at tt, ss_cold and ss_hot.
+       wake-up figures at tt, ss_cold and ss_hot. `.ci/run` on a clean clone
+       of commit 58fa346 then took 1496 s (rows 1153 s, faults 309 s).
      - The run time that ``.ci/run`` prints.
    * - W3
      - The committed per-code table spans -1.82 to +1.73 dB around code 8

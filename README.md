@@ -19,7 +19,7 @@ wurx is the analog front end of a duty-cycled 915 MHz wake-up receiver, built as
 
 ## Results
 
-The figures below are from `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` on commit 04ae704, at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads, and the model's figures come from the Verilog-A model fitted at each corner. Both verdicts were SIGNOFF PASS: every binding row is met, both planted circuit faults and the layout fault are caught, and the drawn LNA has zero DRC errors and an LVS match. The stretch row of the untrimmed imbalance is missed at ff_hot_lowv and stays listed in signoff/pending. Balance rows run 30 mismatch samples a corner. signoff labels every row of this configuration as schematic, so the netlist below is read from each run's cells.spice. The last three rows are the project's own.
+The figures below are from `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` on commit 04ae704, at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads, and the model's figures come from the Verilog-A model fitted at each corner. Both verdicts were SIGNOFF PASS: every binding row is met, both planted circuit faults and the layout fault are caught, and the drawn LNA has zero DRC errors and an LVS match. The stretch row of the untrimmed imbalance is missed at ff_hot_lowv and stays listed in signoff/pending. Balance rows run 30 mismatch samples a corner. signoff labels every row of this configuration as schematic, so the netlist below is read from each run's cells.spice. The last three rows are the project's own. `.ci/run` on a clean clone of commit 58fa346, whose model, balance and wake-up benches run shorter records, printed the same worst figures, both verdicts SIGNOFF PASS, and a run time of 1496 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
