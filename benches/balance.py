@@ -12,9 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wurx import trim  # noqa: E402
-from wurx.deck import Session, compose, environment, expand, run, sense_ports, values  # noqa: E402
+from wurx.deck import AC_BODY, Session, compose, environment, expand, run, sense_ports, trim_steps, values  # noqa: E402
 from wurx.fourier import gain_db, tone  # noqa: E402
-from wurx.gain import IF_FREQUENCY, PERIODS  # noqa: E402
+from wurx.gain import IF_FREQUENCY  # noqa: E402
 from wurx.model import follower_parameters, lna_parameters, mixer_parameters, model_deck, tia_parameters  # noqa: E402
 from wurx.spicedata import DataError, read_wrdata  # noqa: E402
 
@@ -34,29 +34,6 @@ READING_PERIODS = 1
 STEP = 20e-12
 
 # TRANSISTOR RUN
-# The RF source has 2 V of AC EMF, so 1 V is available. Every operating point here needs gmin
-# stepping, so noopiter skips the plain Newton attempt, which always fails and costs a fifth of the run.
-TRANSISTOR_BODY = """
-.include benches/harness.spice
-ven en_drive 0 {vdd}
-vrf_emf emf 0 DC 0 AC 2
-.option noopiter
-
-.control
-op
-let vcm_level = v(xfe.vcm)
-echo "vcm 0 $&vcm_level"
-STEPS
-.endc
-"""
-
-CODE = """
-alter vtrim0 dc = {levels[0]}
-alter vtrim1 dc = {levels[1]}
-alter vtrim2 dc = {levels[2]}
-alter vtrim3 dc = {levels[3]}
-"""
-
 # BOTH FOLLOWERS ACTIVE
 SWEEP = """
 ac lin 1 917meg 917meg
@@ -101,9 +78,6 @@ destroy all
 """
 
 
-def trim_levels(code, vdd):
-    return [vdd if code >> bit & 1 else 0.0 for bit in range(4)]
-
 
 def echo_complex(name, index, expressions):
     """Control lines that print `name index re im ...` for complex expressions."""
@@ -120,7 +94,7 @@ def sweep_steps(vdd):
     """The LNA outputs, v(rf_in) and the current into rf_in at every code."""
     expressions = ["v(xfe.out_cg)", "v(xfe.out_cs)", "v(rf_in)", "i(v.xfe.vsense_rf_in)"]
     steps = [
-        CODE.format(levels=trim_levels(code, vdd)) + SWEEP.format(echo=echo_complex("point", code, expressions))
+        trim_steps(code, vdd) + SWEEP.format(echo=echo_complex("point", code, expressions))
         for code in range(trim.CODES)
     ]
     return "".join(steps)
@@ -129,7 +103,7 @@ def sweep_steps(vdd):
 def follower_steps(vdd, plus, minus, code=trim.DEFAULT_CODE):
     """Test-mode currents into the held TIA input, over the follower's input, at one code."""
     held = {"cg_only": (minus, "out_cg"), "cs_only": (plus, "out_cs")}
-    steps = CODE.format(levels=trim_levels(code, vdd))
+    steps = trim_steps(code, vdd)
     for mode in MODES:
         net, output = held[mode]
         echo = echo_complex(mode, code, [f"i(v.xfe.vsense_{net})", f"v(xfe.{output})"])
@@ -154,7 +128,7 @@ def add_to_subckt(text, subckt, lines):
 
 def transistor_deck(title, vdd):
     """The front end with ammeters at rf_in and the TIA inputs, and the current sources of the TIA step."""
-    body, (plus, minus) = sense_ports(expand(TRANSISTOR_BODY), "wurx_fe", "wurx_tia", 2)
+    body, (plus, minus) = sense_ports(expand(AC_BODY), "wurx_fe", "wurx_tia", 2)
     body, _ = sense_ports(body, "wurx_fe", "wurx_lna", 1)
     body = add_to_subckt(body, "wurx_fe", INJECTION.format(plus=plus, minus=minus))
     steps = sweep_steps(vdd) + follower_steps(vdd, plus, minus) + tia_steps(plus, minus)
@@ -214,7 +188,7 @@ def baseband_db(path, start):
 
 def model_steps(code, mode, vdd, name):
     stop = WINDOW_START + READING_PERIODS / IF_FREQUENCY
-    return CODE.format(levels=trim_levels(code, vdd)) + MODEL_READING.format(
+    return trim_steps(code, vdd) + MODEL_READING.format(
         pin=PINS[mode], vdd=vdd, step=STEP, stop=stop, name=name
     )
 

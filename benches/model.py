@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wurx import model  # noqa: E402
-from wurx.deck import compose, environment, expand, run, sense_ports, values  # noqa: E402
+from wurx.deck import AC_BODY, compose, environment, expand, run, sense_ports, trim_steps, values  # noqa: E402
 from wurx.fourier import gain_db, tone  # noqa: E402
 from wurx.gain import IF_FREQUENCY, PERIODS  # noqa: E402
 from wurx.spicedata import DataError, read_wrdata  # noqa: E402
@@ -58,27 +58,6 @@ iinject_p vss i_p DC 0 AC 0
 iinject_n vss i_n DC 0 AC 0
 vdrive_cg fvf_cg_in out_cg DC 0 SIN(0 0 {frequency})
 vdrive_cs fvf_cs_in out_cs DC 0 SIN(0 0 {frequency})
-"""
-
-FIT_BODY = """
-.include benches/harness.spice
-ven en_drive 0 {vdd}
-vrf_emf emf 0 DC 0 AC 2
-.option noopiter
-
-.control
-op
-let vcm_op = v(xfe.vcm)
-echo "vcm 0 $&vcm_op"
-STEPS
-.endc
-"""
-
-CODE = """
-alter vtrim0 dc = {levels[0]}
-alter vtrim1 dc = {levels[1]}
-alter vtrim2 dc = {levels[2]}
-alter vtrim3 dc = {levels[3]}
 """
 
 # LNA
@@ -170,9 +149,6 @@ wrdata two_tone_{index}.dat v(bb_p) v(bb_n)
 """
 
 
-def trim_levels(code, vdd):
-    return [vdd if bit else 0.0 for bit in model.bits(code)]
-
 
 def replace_once(text, old, new, what):
     if text.count(old) != 1:
@@ -187,7 +163,7 @@ def extend_top(text, lines):
 
 def fit_deck(steps):
     """The fit deck with ammeters at the LNA input and the TIA inputs, and the nets at the TIA."""
-    text = expand(FIT_BODY)
+    text = expand(AC_BODY)
     text = replace_once(text, LO_SQUARE, LO_HELD, "the LO source")
     text = replace_once(text, "\nxfvf_cg out_cg ", "\nxfvf_cg fvf_cg_in ", "the CG follower")
     text = replace_once(text, "\nxfvf_cs out_cs ", "\nxfvf_cs fvf_cs_in ", "the CS follower")
@@ -200,8 +176,8 @@ def fit_deck(steps):
 def fit_steps(vdd, plus, minus):
     steps = []
     for code in range(model.CODES):
-        steps.append(CODE.format(levels=trim_levels(code, vdd)) + LNA_POINT.format(code=code, frequency=RF_FREQUENCY))
-    steps.append(CODE.format(levels=trim_levels(DEFAULT_CODE, vdd)))
+        steps.append(trim_steps(code, vdd) + LNA_POINT.format(code=code, frequency=RF_FREQUENCY))
+    steps.append(trim_steps(DEFAULT_CODE, vdd))
 
     # held with lo_n high, i_p reaches the TIA at if_n and i_n at if_p
     steps.append(FOLLOWER_POINT.format(pin="vtest_cg", vdd=vdd, frequency=RF_FREQUENCY, into=minus, other=plus, net="out_cg", index=0))

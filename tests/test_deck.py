@@ -111,3 +111,12 @@ def test_session_fails_on_an_error(tmp_path):
             session.command("nonsense 1 2")
     with pytest.raises(DataError):
         Session(DIVIDER.replace("r2 2 0 1k", "x2 2 0 nowhere"), "broken", tmp_path)
+
+
+def test_trim_steps_put_trim0_on_the_lsb_and_refuse_a_bad_code():
+    from wurx.deck import trim_steps
+
+    assert "alter vtrim0 dc = 1.8\nalter vtrim1 dc = 0.0\nalter vtrim2 dc = 0.0\nalter vtrim3 dc = 0.0" in trim_steps(1, 1.8)
+    assert "alter vtrim0 dc = 0.0\nalter vtrim1 dc = 0.0\nalter vtrim2 dc = 0.0\nalter vtrim3 dc = 1.71" in trim_steps(8, 1.71)
+    with pytest.raises(DataError):
+        trim_steps(16, 1.8)

@@ -24,6 +24,38 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 MAX_LINES = 100000
 
 
+# AC RUNS OF THE WHOLE MACRO
+# The RF source has 2 V of AC EMF, so 1 V is available. Every operating point here needs gmin
+# stepping, so noopiter skips the plain Newton attempt, which always fails and costs a fifth of the run.
+AC_BODY = """
+.include benches/harness.spice
+ven en_drive 0 {vdd}
+vrf_emf emf 0 DC 0 AC 2
+.option noopiter
+
+.control
+op
+let vcm_level = v(xfe.vcm)
+echo "vcm 0 $&vcm_level"
+STEPS
+.endc
+"""
+
+TRIM = """
+alter vtrim0 dc = {levels[0]}
+alter vtrim1 dc = {levels[1]}
+alter vtrim2 dc = {levels[2]}
+alter vtrim3 dc = {levels[3]}
+"""
+
+
+def trim_steps(code, vdd):
+    """Control lines that drive trim0 to trim3 to a code, each pin to 0 or vdd."""
+    if not 0 <= code < 16 or int(code) != code:
+        raise DataError(f"code {code} out of range")
+    return TRIM.format(levels=[vdd if code >> bit & 1 else 0.0 for bit in range(4)])
+
+
 def expand(text, root=ROOT, depth=0):
     """Replace each `.include` of a project file by the file's text."""
     if depth > 8:
