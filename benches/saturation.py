@@ -1,4 +1,4 @@
-"""Saturation margin of the signal-path devices at the operating point, at the default and both end trim codes."""
+"""Saturation margin of the signal-path devices at the operating point, at the default code, code 0 and codes 12 to 15."""
 
 import re
 import sys
@@ -20,7 +20,7 @@ from wurx.saturation import (  # noqa: E402
 )
 from wurx.spicedata import DataError  # noqa: E402
 
-CODES = (8, 0, 15)
+CODES = (8, 0, 12, 13, 14, 15)
 
 # LNA
 # Found by nets, since the drawn LNA is extracted with devices renamed and split into fingers.
@@ -96,7 +96,7 @@ def main():
     found = probes(environment("SIGNOFF_NETLIST"))
     vdd = float(environment("SIGNOFF_VDD"))
     body = BODY.replace("STEPS", control_steps(found, vdd))
-    output = run(compose("saturation: operating point at trim codes 8, 0 and 15", body), "saturation")
+    output = run(compose("saturation: operating point at trim codes 8, 0 and 12 to 15", body), "saturation")
     if FAILED_OP.search(output):
         raise DataError("an operating point did not converge")
     labels = [label for label, _ in found]

@@ -20,18 +20,28 @@ XMcg out_cg vg_cg rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=15 ad=12.37 a
 * sink near 330 ohm, 1.5 mA at rf_in near 0.5 V
 XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
 * Rcg near 410 ohm, out_cg near 1.18 V
-* Rcg, the fixed Rcs and the trim legs are units of one array, each 0.69 by 6.72 um and near
-* 3.69 kohm, so that the CS/CG load ratio tracks. Narrow units keep the poly area, and so the
-* load capacitance, near that of single resistors. At most 170 uA a unit, 250 uA/um.
-XRcg0 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg1 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg2 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg3 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg4 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg5 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg6 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg7 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcg8 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+* Rcg, the fixed Rcs and the trim legs are units of one array, each 0.69 by 13.44 um and near
+* 7.4 kohm, so that the CS/CG load ratio tracks. At most 140 uA a unit, 200 uA/um.
+XRcg0 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg1 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg2 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg3 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg4 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg5 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg6 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg7 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg8 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg9 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg10 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg11 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg12 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg13 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg14 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg15 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg16 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcg17 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+* out_cg carries the CS path's own delay, so the two outputs stay 180 degrees apart
+XCpg out_cg vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * CG gate decoupling, about 4 pF
 XCcgA vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCcgB vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
@@ -39,20 +49,22 @@ XCcgC vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCcgD vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * CS GATE BIAS
-* ib_cs is multiplied by 8 inside the LNA so that the CS diode can have 8 fingers at the CS
-* finger density. A single diode finger moved the CS gain by 0.4 dB rms over mismatch.
-* multiplier, long devices, about 1 % of CS current rms
+* ib_cs is multiplied by 8 inside the LNA into a diode of four CG fingers, so the CS device
+* runs at the CG device's length and current density and the gm ratio follows process.
 * The mirror carries DC only, so it is drawn in a few tall fingers.
 XMmir_a ib_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMmir_b pg_cs ib_cs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * L = 1 um keeps pg_cs above 0.45 V at ss_cold, so XMmir_b stays saturated
-* 1:8 in equal fingers of 40 um
+* 1:8 in equal fingers of 40 um, and one more finger for the cascode bias
 XMmir_c pg_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMmir_d vb_cs pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9
+XMmir_e cas_g pg_cs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMmir_off pg_cs en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref_off ib_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 8 fingers of 5 um at 400 uA against 74 in the CS device
-XMdio vb_cs vb_cs vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* four fingers of 5.33/0.25 um at 100 uA, as in the CG device and the CS device
+* Its own cascode on cas_g gives it the CS device's drain voltage at every supply.
+XMdc vb_cs cas_g dio_d vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMdio dio_d vb_cs vss vss sky130_fd_pr__nfet_01v8 w=21.32 l=0.25 nf=4 ad=3.09 as=4.64 pd=22.48 ps=33.72
 XMdio_off vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 20 kohm keeps the diode off the RF gate
 XRgb vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.69 l=41.35
@@ -64,41 +76,49 @@ XCcB rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcC rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcD rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* CS STAGE
-* 74 fingers of 5 um at 3.8 mA (74:8 to the diode), gm near 54 mS
-XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55.1 pd=391.46 ps=399.92
-* cascode on en_buf cuts the Miller capacitance and stacks the CS off in power-down
-* 120 um keeps the cascode node pole high. With the gate at vdd the CS drain follows the supply,
-* so the CS current and gain fall about 0.9 dB from 1.89 to 1.71 V at ff and 85 C; the trim covers it.
-* Fingers of 10 um: the gate sits on a decoupled DC node, so its poly resistance costs nothing.
-XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* CASCODE BIAS
+* cas_g is referred to vss, so the CS drain holds its voltage at every supply
+XMcb cas_g cas_g vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcas_n cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcas_p cas_g en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCcasB cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
+* CS STAGE
+* 38 fingers of 5.33/0.25 um at 100 uA, 3.8 mA (38:4 to the diode)
+XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=186.55 l=0.25 nf=35 ad=27.82 as=27.82 pd=202.3 ps=202.3
+* cascode cuts the Miller capacitance and stacks the CS off in power-down
+* 19 fingers of 6 um, 9.5 times the diode's cascode
+XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=114 l=0.15 nf=19 ad=17.4 as=17.4 pd=125.8 ps=125.8
+
 * CS LOAD AND TRIM
-* fixed part 194 ohm from 19 units, code 8 near 142 ohm. With 20 units the best code reached the
-* top of the range at ff_hot_lowv over mismatch, and 19 move every code down by one leg unit.
-XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs3 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs4 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs5 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs6 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs7 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs8 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs9 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs10 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs11 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs12 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs13 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs14 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs15 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs16 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs17 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRcs18 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+* fixed part from 29 units, so that no trim step exceeds 0.3 dB
+XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs3 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs4 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs5 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs6 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs7 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs8 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs9 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs10 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs11 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs12 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs13 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs14 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs15 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs16 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs17 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs18 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs19 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs20 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs21 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs22 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs23 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs24 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs25 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs26 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
 
 XMt0_i trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt0_ip trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,10 +126,10 @@ XMt0_na sw0 en_buf t0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt0_nb t0_mid trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt0_pa sw0 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt0_pb sw0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* LSB leg 3.69 kohm, one unit, switch near 5 %
-* Switches are static, so fingers of 20 um keep the width and the on-resistance in fewer devices.
-XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XMct0 ct0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCt0_0 out_cs ct0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 XMt1_i trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt1_ip trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,10 +137,12 @@ XMt1_na sw1 en_buf t1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt1_nb t1_mid trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt1_pa sw1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt1_pb sw1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* leg 1.84 kohm, two units
-XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XMct1 ct1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCt1_0 out_cs ct1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt1_1 out_cs ct1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 XMt2_i trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt2_ip trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,12 +150,16 @@ XMt2_na sw2 en_buf t2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt2_nb t2_mid trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt2_pa sw2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2_pb sw2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* leg 922 ohm, four units
-XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg2_2 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg2_3 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg2_2 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg2_3 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XMct2 ct2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XCt2_0 out_cs ct2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt2_1 out_cs ct2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt2_2 out_cs ct2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt2_3 out_cs ct2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 XMt3_i trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt3_ip trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -141,15 +167,23 @@ XMt3_na sw3 en_buf t3_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt3_nb t3_mid trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt3_pa sw3 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MSB leg 461 ohm, eight units
-XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_2 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_3 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_4 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_5 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_6 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
-XRleg3_7 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=6.72
+XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_2 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_3 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_4 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_5 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_6 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRleg3_7 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XMct3 ct3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XCt3_0 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_1 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_2 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_3 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_4 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_5 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_6 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCt3_7 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends
