@@ -21,18 +21,6 @@ echo "i_fvf_ma = $&i_fvf_ma"
 echo "v_rf_in_v = $&v_rf_in"
 echo "v_out_cg_v = $&v_out_cg"
 echo "v_out_cs_v = $&v_out_cs"
-let v_cs_d = v(xfe.xlna.cs_d)
-let v_cas_g = v(xfe.xlna.cas_g)
-let v_dio_d = v(xfe.xlna.dio_d)
-let v_vb = v(xfe.xlna.vb_cs)
-let gcg = @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[gm]
-let gbcg = @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[gmbs]
-let dcg = @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[gds]
-let gcs = @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[gm]
-let icg = @m.xfe.xlna.xmcg.msky130_fd_pr__nfet_01v8[id]
-let ics = @m.xfe.xlna.xmcs.msky130_fd_pr__nfet_01v8[id]
-echo "SCRATCH2 gm_cg $&gcg gmb_cg $&gbcg gds_cg $&dcg gm_cs $&gcs id_cg $&icg id_cs $&ics"
-echo "SCRATCH cs_d $&v_cs_d cas_g $&v_cas_g dio_d $&v_dio_d vb $&v_vb"
 
 * BOTH FOLLOWERS ACTIVE
 * Gains are from the available source voltage, half the 2 V EMF.
@@ -90,8 +78,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let p = 180 - abs(180/pi*ph(v(xfe.out_cs)/v(xfe.out_cg)))
   echo "g_cs_code$code = $&g"
   echo "phase_error_code$code = $&p"
-  let praw = 180/pi*ph(v(xfe.out_cs)/v(xfe.out_cg))
-  echo "SCRATCH raw$code $&praw"
 end
 .endc
 .end
