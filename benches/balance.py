@@ -258,6 +258,7 @@ def main(vdd):
     print(f"best_code = {best}")
     print(f"code_error = {abs(chosen - best)}")
     print(f"edge_codes = {trim.edge_distance(best)}")
+    print(f"chosen_edge_codes = {trim.edge_distance(chosen)}")
     print(f"trimmed_gain_db = {imbalances[chosen]:.4f}")
     print(f"trimmed_phase_deg = {phases[chosen]:.3f}")
     print(f"untrimmed_gain_db = {imbalances[default]:.4f}")
