@@ -42,8 +42,8 @@ build/model/wurx_fe.osdi: model/wurx_fe.va
 
 # crossing corners outside CI, three corners at a time, then doc/crossings.md from the runs
 CROSSING_CONFIG = crossings/wurx_crossings.toml
-CROSSING_CORNERS = ff_cold tt_rc_high tt_rc_low sf fs ss_cold_highv
-CROSSING_BENCHES = s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation
+CROSSING_CORNERS = ff_cold tt_rc_high tt_rc_low sf fs ss_cold_highv ss_hot_highv ff_cold_lowv
+CROSSING_BENCHES = s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance
 CROSSING_RUNS = build/crossings
 CROSSING_JOBS ?= 3
 CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 1

@@ -19,7 +19,7 @@ XMst_p settle_buf settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.
 XMcg out_cg vg_cg rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=15 ad=12.37 as=12.37 pd=89.97 ps=89.97
 * sink near 330 ohm, 1.5 mA at rf_in near 0.5 V
 XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-* Rcg near 410 ohm, out_cg near 1.18 V
+* Rcg near 410 ohm, out_cg near 1.2 V
 * Rcg, the fixed Rcs and the trim legs are units of one array, each 0.69 by 13.44 um and near
 * 7.4 kohm, so that the CS/CG load ratio tracks. At most 140 uA a unit, 200 uA/um.
 XRcg0 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
@@ -84,14 +84,14 @@ XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCcasB cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * CS STAGE
-* 38 fingers of 5.33/0.25 um at 100 uA, 3.8 mA (38:4 to the diode)
+* 35 fingers of 5.33/0.25 um at 100 uA, 3.5 mA (35:4 to the diode), gm near 30 mS
 XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=186.55 l=0.25 nf=35 ad=27.82 as=27.82 pd=202.3 ps=202.3
 * cascode cuts the Miller capacitance and stacks the CS off in power-down
-* 19 fingers of 6 um, 9.5 times the diode's cascode
+* 19 fingers of 6 um, within 10 % of the density of the diode's cascode
 XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=114 l=0.15 nf=19 ad=17.4 as=17.4 pd=125.8 ps=125.8
 
 * CS LOAD AND TRIM
-* fixed part from 29 units, so that no trim step exceeds 0.3 dB
+* fixed part from 27 units, so the largest step (code 14 to 15) is 0.32 dB. Code 8 near 217 ohm.
 XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
 XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
 XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
@@ -126,8 +126,12 @@ XMt0_na sw0 en_buf t0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt0_nb t0_mid trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt0_pa sw0 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt0_pb sw0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Static switches: fingers of 10 um keep the width in few devices.
+* LSB leg, one unit, switch near 5 % of it
 XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+* Each leg unit brings one MIM unit, switched to vss while its leg conducts, so the load's
+* conductance and capacitance change together and the pole at out_cs holds at every code.
 XMct0 ct0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCt0_0 out_cs ct0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
@@ -137,6 +141,7 @@ XMt1_na sw1 en_buf t1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt1_nb t1_mid trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt1_pa sw1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt1_pb sw1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg of two units, switch near 5 % of it
 XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
 XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
@@ -150,6 +155,7 @@ XMt2_na sw2 en_buf t2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt2_nb t2_mid trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt2_pa sw2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt2_pb sw2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg of four units, switch near 5 % of it
 XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
 XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
@@ -167,6 +173,7 @@ XMt3_na sw3 en_buf t3_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 XMt3_nb t3_mid trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMt3_pa sw3 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MSB leg, eight units, switch near 5 % of it
 XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
 XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
 XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44

@@ -22,7 +22,7 @@ from wurx.spicedata import DataError
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# shortest bench of each block, and the two whole-macro benches
+# shortest bench of each block, the whole-macro benches and the trim
 BLOCKS = [
     ("wurx_lna", "s11, lna_gain", "S11 on the whole macro, LNA gains and the mute shift"),
     ("wurx_fvf", "fvf_loop", "follower loop gain, active and muted"),
@@ -31,6 +31,7 @@ BLOCKS = [
     ("wurx_mixer, wurx_lobuf", "conv_gain", "conversion gain of the whole macro"),
     ("whole macro", "nf", "double-sideband noise figure"),
     ("every block", "saturation", "least saturation margin of the signal-path devices"),
+    ("wurx_lna", "balance", "imbalance and trim over 30 mismatch samples"),
 ]
 
 
@@ -185,7 +186,7 @@ def render(corners, results, commands, commit, changes, schematic=None):
     lines += [f"| {corner['name']} | {corner_text(corner)} |" for corner in corners]
     lines += [
         "",
-        "Each block runs its shortest bench, and the whole macro runs conv_gain, nf and the saturation margins. The trim's balance rows are not run here.",
+        "Each block runs its shortest bench, and the whole macro runs conv_gain, nf and the saturation margins. The balance bench runs the trim over the same 30 mismatch samples as at the locked corners.",
         "",
         "| Block | Bench | What it runs |",
         "|---|---|---|",
