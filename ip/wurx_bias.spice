@@ -21,7 +21,7 @@ XMN100 ncas iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 p
 * 10 fingers of 4 um. pgate falls to 0.5 V at ss_cold, so the tap at 11/18 of vdd holds ncas
 * between 0.24 and 0.41 V, which leaves both XMN100 and its cascode saturated at every corner.
 XMN100C pgate vcasn ncas vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* 20 fingers of 8/1 um at 5 uA each; standard Vt keeps pgate low enough for the cascode
+* 40 fingers of 8/1 um at 2.5 uA each; standard Vt keeps pgate low enough for the cascode
 XMPREF pmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
 * The cascode on vcm holds pmid near vg_cg, so the master sees about the Vsd of XMPCG.
 * vg_cg leaves XMPCG only about 0.2 V at ss, which costs several percent without it.
@@ -30,9 +30,10 @@ XMPREFC pgate vcm pmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=10 ad=2.9 as=
 XMPOFF pgate enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SOURCED OUTPUTS
-* 100 uA into the CG replica, 20 fingers
+* 100 uA into the CG replica, 40 fingers. The replica puts vg_cg near 1.5 V at ss_hot, so the
+* width keeps Vdsat low enough for 50 mV of saturation margin.
 XMPCG vg_cg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
-* 50 uA to the CS bias multiplier of the LNA, 10 fingers, cascoded like the master
+* 50 uA to the CS bias multiplier of the LNA, 20 fingers, cascoded like the master
 XMPCS pcs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 XMPCSC ib_cs vcm pcs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
