@@ -1,7 +1,9 @@
+import math
+
 import pytest
 
 from wurx.cs_table import parse
-from wurx.deck import Session, compose, expand, sense_ports, values
+from wurx.deck import Session, compose, expand, run, sense_ports, values
 from wurx.spicedata import DataError
 
 def test_nested_includes_are_expanded_from_the_root(tmp_path):
@@ -120,3 +122,44 @@ def test_trim_steps_put_trim0_on_the_lsb_and_refuse_a_bad_code():
     assert "alter vtrim0 dc = 0.0\nalter vtrim1 dc = 0.0\nalter vtrim2 dc = 0.0\nalter vtrim3 dc = 1.71" in trim_steps(8, 1.71)
     with pytest.raises(DataError):
         trim_steps(16, 1.8)
+
+
+# TRANSIENT FALLBACK OF THE OPERATING POINT
+# Two stages of gain 1e4 in a negative feedback loop defeat gmin and source stepping in
+# ngspice 45. The 1 nF pole keeps the fallback's transient short.
+STEEP_LOOP = """steep loop
+b1 x 0 v = 0.9 + 0.9*tanh(1e4*(v(b) - 0.3))
+r1 x a 1k
+c1 a 0 1n
+b2 y 0 v = 0.9 + 0.9*tanh(1e4*(1 - v(a)))
+r2 y b 1k
+c2 b 0 10f
+.control
+op
+let first = v(a)
+let second = v(b)
+echo "level 0 $&first $&second"
+.endc
+.end
+"""
+
+
+def test_run_refuses_the_transient_fallback(tmp_path):
+    with pytest.raises(DataError, match="transient fallback"):
+        run(STEEP_LOOP, "steep", tmp_path)
+    log = (tmp_path / "steep.log").read_text()
+    assert "source stepping failed" in log and "Transient op started" in log
+
+
+def test_session_refuses_the_transient_fallback(tmp_path):
+    with pytest.raises(DataError, match="transient fallback"):
+        Session(STEEP_LOOP, "steep", tmp_path)
+    assert "Transient op started" in (tmp_path / "steep.log").read_text()
+
+
+def test_run_takes_an_operating_point_without_the_fallback(tmp_path):
+    output = run(STEEP_LOOP.replace("1e4", "10"), "gentle", tmp_path)
+    assert "transient op" not in output.lower()
+    first, second = values(output, "level")[0]
+    assert first == pytest.approx(0.9 + 0.9 * math.tanh(10 * (second - 0.3)), abs=1e-4)
+    assert second == pytest.approx(0.9 + 0.9 * math.tanh(10 * (1 - first)), abs=1e-4)

@@ -20,6 +20,9 @@ FAILURE = re.compile(
     r"undefined parameter|too (few|many) parameters|unknown subckt",
     re.IGNORECASE,
 )
+# ngspice falls back to a transient when gmin and source stepping fail, and takes its last
+# state as the operating point, which can leave a latch or a start-up loop anywhere.
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 MAX_LINES = 100000
 
@@ -102,9 +105,16 @@ def run(deck, name, folder=None):
     if result.returncode != 0:
         raise DataError(f"ngspice failed on {deck_path} (exit {result.returncode})")
     for line in output.splitlines():
-        if FAILURE.search(line) and "warning" not in line.lower():
-            raise DataError(f"ngspice reported an error on {deck_path}: {line.strip()}")
+        refuse(line, deck_path)
     return output
+
+
+def refuse(line, deck_path):
+    """Raise on an error line or on the transient fallback of the operating point."""
+    if FALLBACK.search(line):
+        raise DataError(f"the operating point of {deck_path} needed ngspice's transient fallback: {line.strip()}")
+    if FAILURE.search(line) and "warning" not in line.lower():
+        raise DataError(f"ngspice reported an error on {deck_path}: {line.strip()}")
 
 
 class Session:
@@ -112,7 +122,8 @@ class Session:
 
     The run keeps its mismatch draw from the first command to the last, so a
     procedure can choose what to simulate next from what it has read. Any
-    error line fails, and the whole exchange is kept in NAME.log.
+    error line or transient fallback of an operating point fails, and the
+    whole exchange is kept in NAME.log.
     """
 
     def __init__(self, deck, name, folder=None):
@@ -144,8 +155,7 @@ class Session:
                 raise DataError(f"ngspice ended before {marker!r} on {self.deck_path}")
             self.log.write(line)
             text = PROMPT.sub("", line.strip())
-            if FAILURE.search(text) and "warning" not in text.lower():
-                raise DataError(f"ngspice reported an error on {self.deck_path}: {text}")
+            refuse(text, self.deck_path)
             if line.strip() == marker:
                 return "\n".join(lines) + "\n"
             lines.append(text)
