@@ -29,9 +29,10 @@ def test_late_excursion_counts():
     assert settling_time(TIME, value, 1.0, 0.02, 0.1e-6) == pytest.approx(1.5e-6, abs=2e-9)
 
 
-def test_never_settled_gives_none():
+def test_never_settled_fails():
     value = exponential(1.0, 1.0, 5e-6)
-    assert settling_time(TIME, value, 1.0, 0.02, 0.1e-6) is None
+    with pytest.raises(DataError, match="not settled"):
+        settling_time(TIME, value, 1.0, 0.02, 0.1e-6)
 
 
 def test_worst_of_two_in_either_order():
@@ -44,10 +45,13 @@ def test_worst_of_two_in_either_order():
     assert first[0] == second[0]
 
 
-def test_one_unsettled_record_makes_the_set_unsettled():
+def test_one_unsettled_record_fails_the_set_in_either_order():
     fast = (TIME, exponential(1.0, 1.0, 50e-9), 1.0, 0.02)
     stuck = (TIME, exponential(1.0, 1.0, 5e-6), 1.0, 0.02)
-    assert worst_settling({"fast": fast, "stuck": stuck}, 0.1e-6) == (None, "stuck")
+    with pytest.raises(DataError, match="stuck"):
+        worst_settling({"fast": fast, "stuck": stuck}, 0.1e-6)
+    with pytest.raises(DataError, match="stuck"):
+        worst_settling({"stuck": stuck, "fast": fast}, 0.1e-6)
 
 
 def test_final_value_of_a_settled_record():

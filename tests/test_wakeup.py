@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,10 +19,10 @@ def write(path, time, columns):
     return str(path)
 
 
-def records(tmp_path, taus, cm_tau=50e-9, frozen=False):
+def records(tmp_path, taus, cm_tau=50e-9, frozen=False, stop=3e-6):
     """Reference and wake-up files of bb_p, bb_n, vcm and one current for each time constant."""
     reference_time = np.linspace(0, 1.5e-6, 3001)
-    time = np.linspace(0, 3e-6, 6001)
+    time = np.linspace(0, stop, 6001)
     after = np.clip(time - EDGE, 0, None)
     currents = [1e-3 * (1 - np.exp(-after / tau)) * (time > EDGE) for tau in taus]
     if frozen:
@@ -63,3 +66,22 @@ def test_missing_or_short_records_fail(tmp_path):
         main([str(tmp_path / "none.dat")] + arguments[1:])
     with pytest.raises(DataError):
         main(arguments[:-1])
+
+
+def test_a_current_that_never_settles_fails(tmp_path, capsys):
+    with pytest.raises(DataError, match="branch1: not settled"):
+        main(records(tmp_path, [100e-9, 2e-6]))
+    assert "t_wake_us" not in capsys.readouterr().out
+
+
+def test_a_record_that_ends_before_the_check_fails(tmp_path):
+    with pytest.raises(DataError, match="before"):
+        main(records(tmp_path, [100e-9], stop=2e-6))
+
+
+def test_the_command_exits_non_zero_on_an_unsettled_run(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "wurx.wakeup"] + records(tmp_path, [2e-6]),
+                          capture_output=True, text=True, cwd=Path(__file__).resolve().parents[1])
+    assert done.returncode != 0
+    assert "branch0: not settled" in done.stderr
+    assert "t_wake_us" not in done.stdout

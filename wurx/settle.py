@@ -38,7 +38,7 @@ def _mean(time, value, start, stop):
 def settling_time(time, value, final, tolerance, start):
     """Time after `start` from which |value - final| stays within `tolerance`.
 
-    Returns None when the record ends outside the band.
+    A record that ends outside the band fails, since it holds no settling time.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -51,7 +51,7 @@ def settling_time(time, value, final, tolerance, start):
         raise DataError("record ends before the start")
     outside = np.abs(value[after] - final) > tolerance
     if outside[-1]:
-        return None
+        raise DataError(f"not settled within {tolerance:.3g} of {final:.4g} by the end of the record at {time[-1]:.4g} s")
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]
@@ -68,15 +68,16 @@ def worst_settling(records, start):
     """Latest settling time of several records.
 
     `records` maps a name to (time, value, final, tolerance). Returns
-    (seconds or None, name of the latest); None means one never settled.
+    (seconds, name of the latest); a record that never settles fails.
     """
     if not records:
         raise DataError("no records")
     worst_name, worst_time = None, -1.0
     for name, (time, value, final, tolerance) in records.items():
-        seconds = settling_time(time, value, final, tolerance, start)
-        if seconds is None:
-            return None, name
+        try:
+            seconds = settling_time(time, value, final, tolerance, start)
+        except DataError as error:
+            raise DataError(f"{name}: {error}") from None
         if seconds > worst_time:
             worst_name, worst_time = name, seconds
     return worst_time, worst_name

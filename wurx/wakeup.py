@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from wurx.settle import final_value, moving_average, settling_time
+from wurx.settle import final_value, moving_average, worst_settling
 from wurx.spicedata import DataError, read_wrdata
 
 LO_PERIOD = 1 / 915e6
@@ -58,22 +58,19 @@ def main(arguments):
     if frozen := [name for name in currents if np.ptp(wake[name]) == 0]:
         raise DataError(f"{', '.join(frozen)} never move in the wake-up run, so they were not recorded")
 
-    worst, worst_name = 0.0, None
+    if edge + CHECK_AFTER > time[-1]:
+        raise DataError(f"the wake-up record ends at {time[-1]:.4g} s, before {edge + CHECK_AFTER:.4g} s")
+    records = {}
     for name in currents + ["bb_cm"]:
         smooth = moving_average(time, wake[name], RIPPLE_WINDOW)
         tolerance = CM_TOLERANCE if name == "bb_cm" else CURRENT_TOLERANCE * abs(final[name])
-        seconds = settling_time(time, smooth, final[name], tolerance, edge)
         at_check = np.interp(edge + CHECK_AFTER, time, smooth)
         if name == "bb_cm":
             print(f"cm_err_2us_mv = {1e3 * abs(at_check - final[name]):.3f}")
         else:
             print(f"err_2us_{name}_pct = {100 * abs(at_check - final[name]) / abs(final[name]):.3f}")
-        if seconds is None:
-            worst, worst_name = time[-1] - edge, name
-            print(f"note: {name} is not settled at the end of the run")
-            break
-        if seconds > worst:
-            worst, worst_name = seconds, name
+        records[name] = (time, smooth, final[name], tolerance)
+    worst, worst_name = worst_settling(records, edge)
     print(f"note: last to settle is {worst_name}")
     print(f"t_wake_us = {1e6 * worst:.4f}")
     print(f"cm_final_v = {final['bb_cm']:.4f}")
@@ -81,4 +78,8 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except DataError as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        sys.exit(1)
