@@ -27,4 +27,8 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except ValueError as error:
+        print(f"gain: {error}", file=sys.stderr)
+        sys.exit(1)
