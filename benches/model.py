@@ -313,7 +313,8 @@ def main(vdd, folder):
 
     # FIGURES
     print("note: the model's parameters come from block runs of the transistors at this corner, with the extracted LNA")
-    print("note: both gains are the conv_gain test on a 1.1 us record, with the 1 us window from 0.1 us")
+    print(f"note: both gains are the conv_gain test on a {1e6 * GAIN_STOP:g} us record, with "
+          f"{GAIN_PERIODS} IF period ({1e6 * GAIN_PERIODS / IF_FREQUENCY:g} us) from {1e6 * GAIN_START:g} us")
     print(f"gain_error_db = {abs(model_gain - transistor_gain):.4f}")
     print(f"model_gain_db = {model_gain:.4f}")
     print(f"transistor_gain_db = {transistor_gain:.4f}")

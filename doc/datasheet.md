@@ -127,7 +127,7 @@ model/wurx_fe.va is a continuous-time Verilog-A model of the macro, compiled by 
 | wurx_mixer_model | each input current steered by m = tanh(10 V(lo_p, lo_n) / v_lo) | held fixed, driven by a sine LO |
 | wurx_tia_model | R2 parallel C2 around an OTA of gain 1000 with one pole, C1 at each input, soft output limit | R2 and C2 from the transimpedance at 2 MHz |
 
-The model has no parameters of its own: the model bench fits every one from block runs of the transistors at the corner where it is used and writes them as .model cards (wurx/model.py). It holds the LO commutation fixed, which a slip in the LO buffer would break, and the planted fault on the lo_sw_n pull-down is there to show that the gain comparison catches it. The model holds no noise and no mismatch.
+The model bench fits the model's parameters from block runs of the transistors at the corner where it is used, sets the LO amplitude v_lo to the corner's supply, and writes them as .model cards. Six parameters are held at the same values at every corner (wurx/model.py): the mixer's sharpness (10) and r_sense (1 ohm), the OTA's gain (1000) and pole (200 kHz), the input capacitance C1 of each TIA input (1.8 pF) and the TIA's peak differential output swing (0.8 V). It holds the LO commutation fixed, which a slip in the LO buffer would break, and the planted fault on the lo_sw_n pull-down is there to show that the gain comparison catches it. The model holds no noise and no mismatch.
 
 ## Curves
 
