@@ -150,8 +150,9 @@ def tia_loop(run, label):
 
 def fvf_loop(run, label):
     folder = run / "fvf_loop" / "tt"
-    traces = [(folder / "loop.dat", "active", "-"), (folder / "loop_mute.dat", "muted", "--")]
-    return loop_plot(f"Follower loop gain, active and muted ({label})", traces)
+    cases = [("cg", "active", "-"), ("cg", "muted", "--"), ("cs", "active", "-."), ("cs", "muted", ":")]
+    traces = [(folder / f"loop_{loop}_{state}.dat", f"{loop} {state}", style) for loop, state, style in cases]
+    return loop_plot(f"Follower loop gains, active and muted ({label})", traces)
 
 
 def noise(run, label):

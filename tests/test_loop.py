@@ -119,3 +119,28 @@ def test_command_keeps_the_worst_load_of_a_label_in_either_order(tmp_path, capsy
         out = capsys.readouterr().out
         assert out.count("pm_cm_deg = ") == 1
         assert float(out.split("pm_cm_deg = ")[1].split()[0]) == pytest.approx(expected, abs=0.01)
+
+
+def test_least_of_several_loops_in_either_order(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 1401)
+    write(tmp_path / "wide.dat", frequency, *two_pole(frequency, 1000.0, 1e5, 1e9))
+    write(tmp_path / "narrow.dat", frequency, *two_pole(frequency, 1000.0, 1e5, 1e8))
+    wide, _, _ = phase_margin(frequency, 1000.0 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e9)))
+    narrow, _, _ = phase_margin(frequency, 1000.0 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e8)))
+    assert narrow < wide - 10
+    for cg, cs in (("wide", "narrow"), ("narrow", "wide")):
+        main(["--least", f"{tmp_path / cg}.dat:cg", f"{tmp_path / 'wide'}.dat:cg", f"{tmp_path / cs}.dat:cs"])
+        printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+        assert printed["pm_cg_deg"] == pytest.approx(narrow if cg == "narrow" else wide, abs=0.01)
+        assert printed["pm_cs_deg"] == pytest.approx(narrow if cs == "narrow" else wide, abs=0.01)
+        assert printed["pm_deg"] == pytest.approx(narrow, abs=0.01)
+        assert printed["fc_mhz"] == printed["fc_cg_mhz" if cg == "narrow" else "fc_cs_mhz"]
+
+
+def test_least_needs_every_file_labelled(tmp_path):
+    frequency = np.logspace(3, 10, 1401)
+    write(tmp_path / "loop.dat", frequency, *two_pole(frequency, 1000.0, 1e5, 1e8))
+    with pytest.raises(DataError):
+        main(["--least", f"{tmp_path / 'loop.dat'}:cg", str(tmp_path / "loop.dat")])
+    with pytest.raises(SystemExit):
+        main(["--least"])

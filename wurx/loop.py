@@ -8,6 +8,10 @@ from x to y. Middlebrook's double injection then gives the loop gain
     Tv = -vx / (1 + vx),   Ti = (1 - i2) / i2,   T = (Tv Ti - 1) / (Tv + Ti + 2)
 
 which is positive at low frequency for negative feedback.
+
+Files that share a label are loads or states of one loop, and the worst margin
+stands for it. With --least, the worst of all the labelled loops is printed
+once more without a label.
 """
 
 import sys
@@ -56,10 +60,12 @@ def phase_margin(frequency, gain):
 
 
 def main(arguments):
+    least = arguments[:1] == ["--least"]
+    if least:
+        arguments = arguments[1:]
     if not arguments:
-        raise SystemExit("usage: python3 -m wurx.loop FILE[:LABEL] ...")
+        raise SystemExit("usage: python3 -m wurx.loop [--least] FILE[:LABEL] ...")
 
-    # files that share a label are loads of one loop, and the worst margin stands for it
     worst = {}
     for argument in arguments:
         path, _, label = argument.partition(":")
@@ -67,6 +73,13 @@ def main(arguments):
         result = phase_margin(frequency, loop_gain(vx, i2))
         if label not in worst or result[0] < worst[label][0]:
             worst[label] = result
+
+    if least:
+        if "" in worst:
+            raise DataError("--least needs a label on every file")
+        label = min(worst, key=lambda name: worst[name][0])
+        print(f"note: the least margin is that of loop {label}")
+        worst[""] = worst[label]
 
     for label, (margin, crossover, low_gain) in worst.items():
         suffix = f"_{label}" if label else ""
