@@ -21,8 +21,8 @@ XMN100 ncas iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 p
 * 10 fingers of 4 um. pgate falls to 0.5 V at ss_cold, so the tap at 11/18 of vdd holds ncas
 * between 0.24 and 0.41 V, which leaves both XMN100 and its cascode saturated at every corner.
 XMN100C pgate vcasn ncas vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* 40 fingers of 8/1 um at 2.5 uA each; standard Vt keeps pgate low enough for the cascode
-XMPREF pmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
+* 20 fingers of 8/1 um at 5 uA each; standard Vt keeps pgate low enough for the cascode
+XMPREF pmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 * The cascode on vcm holds pmid near vg_cg, so the master sees about the Vsd of XMPCG.
 * vg_cg leaves XMPCG only about 0.2 V at ss, which costs several percent without it.
 XMPREFC pgate vcm pmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
@@ -30,11 +30,10 @@ XMPREFC pgate vcm pmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=10 ad=2.9 as=
 XMPOFF pgate enp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SOURCED OUTPUTS
-* 100 uA into the CG replica, 40 fingers. The replica puts vg_cg near 1.5 V at ss_hot, so the
-* width keeps Vdsat low enough for 50 mV of saturation margin.
-XMPCG vg_cg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
-* 50 uA to the CS bias multiplier of the LNA, 20 fingers, cascoded like the master
-XMPCS pcs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+* 100 uA into the CG replica, 20 fingers
+XMPCG vg_cg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+* 50 uA to the CS bias multiplier of the LNA, 10 fingers, cascoded like the master
+XMPCS pcs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 XMPCSC ib_cs vcm pcs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * SUNK OUTPUTS
@@ -48,21 +47,21 @@ XMNTIA ib_tia iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48
 * one finger of the LNA's CG device (5.33/0.25 um) at 1/15 of its current
 XMREP vg_cg vg_cg rsrc vss sky130_fd_pr__nfet_01v8 w=5.3333 l=0.25 nf=1 ad=1.547 as=1.547 pd=11.25 ps=11.25
 * 15 units of the LNA input sink geometry in series, 15 x 330 ohm
-XRREP1 rsrc r1 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP4 r3 r4 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP5 r4 r5 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP6 r5 r6 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP7 r6 r7 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP8 r7 r8 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP9 r8 r9 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP10 r9 r10 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP11 r10 r11 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP12 r11 r12 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP13 r12 r13 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP14 r13 r14 vss sky130_fd_pr__res_high_po w=5.73 l=4.54
-XRREP15 r14 vss vss sky130_fd_pr__res_high_po w=5.73 l=4.54
+XRREP1 rsrc r1 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP4 r3 r4 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP5 r4 r5 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP6 r5 r6 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP7 r6 r7 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP8 r7 r8 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP9 r8 r9 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP10 r9 r10 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP11 r10 r11 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP12 r11 r12 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP13 r12 r13 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP14 r13 r14 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
+XRREP15 r14 vss vss sky130_fd_pr__res_high_po w=5.73 l=3.85
 * power-down pull-down, minimum size
 XMCGOFF vg_cg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -90,7 +89,7 @@ XRBOT5 b4 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * SETTLE DELAY
 * Ramp of about 0.8 uA on 0.3 pF, reset while en is low
-XMPDLY dcap pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDLY dcap pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset, minimum size
 XMNRST dcap enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCDLY dcap vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
