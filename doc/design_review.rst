@@ -434,3 +434,96 @@ ss_cold. The balance bench and the other corners were not run in this review.
      - The datasheet and the design notes say that iip3_dbm leaves out the
        LNA's third order.
      - Stretch row ``iip3``; not covered by a transistor two-tone in CI.
+
+Review of the third revision of the LNA bias and trim
+-----------------------------------------------------
+
+The changed plan for the CS path (CS device and diode at the CG device's
+length and current density, a wide-swing cascode referred to vss, a phase
+trim of one MIM unit a leg unit, doubled PMOS mirror widths in the bias block)
+was read by a reviewer who had only the specification and that plan, and who
+simulated the schematic LNA with every other block as schematic. Each case
+below was run with ``signoff sim crossings/wurx_crossings.toml BENCH
+--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Doubling XMPREF lowers its Vsg, so pgate rises and the master
+       cascode XMPREFC (gate on vcm) keeps 2.8 mV of saturation margin at
+       ff_hot, against the 50 mV of the saturation row (60.6 mV before).
+     - serious
+     - The bias block's widths are restored. XMPCG gets its headroom from a
+       lower vg_cg instead: the CG sink and the replica's 15 units are
+       0.69 times shorter (about 290 ohm), so rf_in sits near 0.44 V at
+       tt. This also gives the CG device more Vds.
+     - Row ``saturation`` (at least 50 mV, codes 0, 8 and 12 to 15) at
+       every corner.
+   * - U2
+     - At ss_hot, sample 8 of 30, the half-path reading and the LNA outputs
+       part by 0.27 dB, and trim steps of 0.18 to 0.23 dB near codes 3 to 6
+       put the chosen code 2 codes from the best (limit 1).
+     - serious
+     - The leg units are 0.69 by 10.34 um, so each conducts about 1.3 main
+       units. With the phase-trim capacitors that come with them, the steps
+       on the schematic are 0.24 to 0.33 dB from code 0 to code 8 and up to
+       0.42 dB above (lna_gain at tt, ss_hot and ff_hot_lowv). The fixed Rcs is 26 units, which keeps the cascode 106 mV
+       in saturation at code 15 at ss_hot. Over 30 samples at every corner
+       on the schematic, trim_choice is at most 1 and trim_edge at least 4.
+     - Rows ``trim_choice``, ``trim_range`` and ``trim_edge`` over 30
+       samples at every corner, with the table from the extracted LNA.
+   * - U3
+     - The noise figure at ff_hot_lowv rises from 7.80 to 8.66 dB on the
+       schematic, because the CS device's gm falls from about 54 to 31 mS
+       and its share of the noise factor from 0.76 to 1.82.
+     - moderate
+     - Kept, with the margin stated in the design notes. A 4.5 mA CS stage
+       gave 8.38 dB but moved the ss_hot ratio 0.92 dB from tt, and was
+       left out.
+     - Row ``spec:nf`` at every corner on the extracted LNA.
+   * - U4
+     - XMPCG keeps 58.4 mV at ss_hot against the 50 mV row.
+     - moderate
+     - The lower vg_cg of U1. XMPCG keeps 92.8 mV at ss_hot.
+     - Row ``saturation``.
+   * - U5
+     - The doubled XMPDLY made the settle pulse 31 % longer.
+     - moderate
+     - Gone with U1's fix: XMPDLY has its former width.
+     - ``bias_start`` prints settle_us.
+   * - U6
+     - Wake-up at ss_hot rises from 0.745 to 0.833 us, and the wakeup
+       bench's CPU time by 19 %, while cas_g charges at 50 uA.
+     - moderate
+     - No change. The row has more than 1 us of margin, and the CI run
+       time is measured by ``.ci/run``.
+     - Row ``spec:wakeup``; the run time printed by ``.ci/run``.
+   * - U7
+     - The two new crossings were not in ``make crossings``, and the
+       comment on ss at 1.89 V and 85 C named the cascode's least margin,
+       which now sits at ss_hot.
+     - minor
+     - Both corners and the balance bench are in ``make crossings``, and
+       the comment is corrected.
+     - ``make crossings`` (doc/crossings.md).
+   * - U8
+     - Stale size comments (38 CS fingers, 29 Rcs units), and XMcas at
+       30.7 against XMdc's 33.3 uA/um, which puts cs_d 20 mV above dio_d
+       at tt.
+     - minor
+     - Comments corrected; XMcas is 18 fingers (108 um), within 3 % of
+       XMdc's density.
+     - Read against the netlist.
+   * - U9
+     - The untrimmed stretch row failed at ss_hot (1.009 dB), not at
+       ff_hot_lowv as its pending reason said.
+     - minor
+     - The pending reason follows the last run.
+     - Stretch row ``balance_gain_untrimmed``.
