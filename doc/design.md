@@ -27,16 +27,36 @@ The nf bench splits the cascade at the R1 inputs. Everything ahead of R1 (source
 - The input pair is 960 um wide at 0.6 mA a side, near moderate inversion, with its bodies at vdd.
 
 ## Bias
-The first mirror's cascode takes its gate from the 11/18 tap of the vcm divider, and the reference diode has a matching cascode finger, so both mirror devices see the same drain voltage and every device of the mirror is saturated at every corner (the note on headroom at low supply). The least saturation margin of the signal-path devices is 29 mV, the LNA's cascode at trim code 15 at ss_hot (saturation).
+The first mirror's cascode takes its gate from the 11/18 tap of the vcm divider, and the reference diode has a matching cascode finger, so both mirror devices see the same drain voltage and every device of the mirror is saturated at every corner (the note on headroom at low supply). The least saturation margin of the signal-path devices is taken at trim codes 0, 8 and 12 to 15 and must be 50 mV or more (the LNA section).
 
 ## LNA bias and trim
-The 50 uA of ib_cs is multiplied by 8 inside the LNA into an 8-finger diode at the CS device's finger density, which holds the CS/CG gain ratio's mismatch near 0.19 dB rms (the note on the trim range over mismatch).
+The CS device is made of the CG device's finger (5.33/0.25 um) at the CG device's current, 100 uA a finger: 35 fingers at 3.5 mA, against 15 fingers at 1.5 mA in the CG device. Like length and current density make the CS/CG gm ratio follow process. The 50 uA of ib_cs is multiplied by 8 inside the LNA into a diode of 4 such fingers. The cascode gate cas_g is referred to vss: a diode-connected NMOS (2/2 um) at 50 uA from one more finger of the LNA's PMOS mirror puts it near 1.24 V at tt, and the diode has its own cascode on cas_g with its gate taken from that cascode's drain, so the diode and the CS device both sit at about 0.33 V of Vds at every supply. In power-down the mirror is off and cas_g is pulled to vss, which stacks the CS device off. The sink resistor and the replica's 15 units are about 290 ohm each, so rf_in sits near 0.44 V at tt and 0.51 V at ss_hot, which gives the CG device more Vds and the replica's PMOS source (XMPCG) 93 mV of saturation margin at ss_hot.
 
-Rcg, the fixed part of Rcs and the four trim legs are units of one array, each 0.69 by 6.72 um and near 3.69 kohm: Rcg is 9 units in parallel (410 ohm), the fixed Rcs 19 (194 ohm), and the legs 1, 2, 4 and 8 units, each with its own PMOS switch at vdd_rf. A higher code turns more legs off. Code 8 gives about 142 ohm. The model's per-code CS reading at tt rises by 0.17 to 0.32 dB a code (wurx/data/cs_gain_table.csv, `make table` on commit e6fd8ed, extracted LNA).
+Rcg, the fixed part of Rcs and the four trim legs are units of one array: Rcg is 18 units and the fixed Rcs 26 units of 0.69 by 13.44 um (about 7.4 kohm), and the legs are 1, 2, 4 and 8 units of 0.69 by 10.34 um, each with its own PMOS switch at vdd_rf. A leg unit conducts about 1.3 main units, which keeps the steps near 0.25 dB at the low codes, where the slow corners' best codes fall, while the fixed 26 units keep the cascode 106 mV in saturation at code 15 at ss_hot. A higher code turns more legs off.
 
-The CS current follows the supply. Its cascode's gate is at vdd, so the CS device's drain sits near vdd less one Vgs while its diode sits at one Vgs, and channel-length modulation of the 0.15 um device moves the CS/CG ratio by about 0.9 dB between 1.89 and 1.71 V at ff and 85 C. With 20 fixed units the best code reached 15 at ff_hot_lowv. With 19, over 30 mismatch samples a corner, the best codes run from 2 (ss_hot) to 14 (ff_hot_lowv), and the least distance from either end is 1 code (balance). The same dependence puts the trimmed phase error at ff_hot_lowv up to 9.65 degrees against the 10 degree limit. A cascode gate that does not follow vdd would remove it, and is the next change to the LNA.
+Each leg unit brings one 3.2 by 3.2 um MIM unit to out_cs, switched to vss by an NMOS while its leg conducts (the gate is the bit's inverse). The load's conductance and capacitance change together, so the pole at out_cs holds at every code and the phase no longer follows the code. A fixed 7.6 by 7.6 um MIM on out_cg takes up the CS path's own delay. The units were sized on the extracted LNA, where the capacitance of the drawn array and switches adds to the CS side.
 
-The trim reads the CG-only and CS-only gains at the baseband outputs, with test_cg and then test_cs asserted and the LO running, on the Verilog-A model. For each mismatch sample the balance bench makes one transistor run, which holds the 16-code sweep that the rows judge and the figures that the model takes: the LNA's half-path gains at every code and its input admittance, each follower's transconductance through its mute switch and R1, the TIA's transimpedance at 2 MHz and vcm. A second run, of the model alone, reads the two gains at each code that the procedure asks for. The gap between the two readings differs from the gap between the LNA outputs by the mismatch of the two followers, which the rows do not see, so the chosen code is sometimes one step from the best. Over 30 samples this happened in 10 samples at ff_hot_lowv and 11 at tt, and the trimmed imbalance stayed within 0.27 dB and 9.65 degrees (`signoff sim signoff/wurx.toml balance --corner ff_hot_lowv -j 2`, the same at tt, commit e6fd8ed, extracted LNA, other blocks schematic).
+The code-8 CS/CG gain ratio (cs_cg_ratio_db of lna_gain, LNA schematic, `signoff sim crossings/wurx_crossings.toml lna_gain --schematic` at every corner on commit 23f61a5) stays within 0.56 dB of its tt value at every locked corner and crossing:
+
+| Corner | Ratio, dB | From tt, dB | Phase error at code 8, deg |
+|---|---|---|---|
+| tt | -0.51 | 0 | 0.21 |
+| ss_cold | -0.44 | +0.06 | 0.26 |
+| ss_hot | +0.05 | +0.55 | 0.10 |
+| ff_hot | -0.62 | -0.11 | 0.38 |
+| ff_hot_lowv | -0.62 | -0.11 | 0.09 |
+| ff_cold | -0.61 | -0.10 | 0.57 |
+| tt_rc_high | -0.23 | +0.27 | 0.26 |
+| tt_rc_low | -0.77 | -0.26 | 0.03 |
+| sf | -0.57 | -0.07 | 0.34 |
+| fs | -0.45 | +0.06 | 0.09 |
+| ss_cold_highv | -0.52 | -0.01 | 0.24 |
+| ss_hot_highv (ss, 1.89 V, 85 C) | -0.15 | +0.36 | 0.63 |
+| ff_cold_lowv (ff, 1.71 V, -20 C) | -0.65 | -0.14 | 0.33 |
+
+ss_hot stands out because the CG current falls by about 1.6 % against the replica's there (the replica's drain sits at its gate) and the CG device's output resistance loads Rcg more. On the schematic the phase error of the 16 codes stays within 5 degrees at every corner, and over codes 0, 8 and 12 to 15 the least saturation margin at ss_hot is XMPCG's 92.8 mV, with the CS cascode at 105.8 mV (saturation at tt, ss_hot and ff_hot_lowv on commit 23f61a5's netlist before the phase-trim units were resized, which moves no DC figure). The noise figure pays for the lower CS gm: 8.66 dB at ff_hot_lowv on the schematic (nf), against 7.80 dB with the former CS stage.
+
+The trim reads the CG-only and CS-only gains at the baseband outputs, with test_cg and then test_cs asserted and the LO running, on the Verilog-A model. For each mismatch sample the balance bench makes one transistor run, which holds the 16-code sweep that the rows judge and the figures that the model takes: the LNA's half-path gains at every code and its input admittance, each follower's transconductance through its mute switch and R1, the TIA's transimpedance at 2 MHz and vcm. A second run, of the model alone, reads the two gains at each code that the procedure asks for. The gap between the two readings differs from the gap between the LNA outputs by the mismatch of the two followers, which the rows do not see, so the chosen code is sometimes one step from the best. The balance bench also prints the chosen code's distance from either end of the range (chosen_edge_codes), which the project row trim_edge holds at 2 codes or more.
 
 ## Model
 The Verilog-A model (model/wurx_fe.va) takes every parameter from block runs of the transistors at its own corner, made by the model bench with the extracted LNA and the other blocks as schematics. One ngspice run at the operating point gives all the small-signal fits, with the LO pins held so that lo_sw_n is high and the mixer steers i_p to if_n and i_n to if_p.
