@@ -63,7 +63,7 @@ Design notes, with the places where the circuit departs from its plan, are in do
 | Block | File | Function |
 |---|---|---|
 | wurx_bias | ip/wurx_bias.spice | Mirrors the 10 uA reference into every branch, sets the CG gate from a one-finger replica over 15 sink units, makes vcm near 0.5 V, gates everything off when en is low, and makes a fast-settle pulse of about 0.3 us after en rises |
-| wurx_lna | ip/wurx_lna.spice, layout/wurx_lna.tcl | CG stage at 1.5 mA with a 330 ohm poly sink at rf_in near 0.5 V, cascoded CS stage near 3.8 mA biased through a x8 current multiplier, Rcg and the CS load (19 fixed units and four binary-weighted switched legs of 1, 2, 4 and 8 units) from one array of equal poly units. Drawn, and simulated from its extraction |
+| wurx_lna | ip/wurx_lna.spice, layout/wurx_lna.tcl | CG stage at 1.5 mA with a 290 ohm poly sink at rf_in near 0.44 V, CS stage of the CG device's finger at its current density (3.5 mA) with a wide-swing cascode referred to vss, Rcg and the CS load (26 fixed units and four binary-weighted switched legs) from one array of poly units, and one switched MIM unit a leg unit that holds the pole at out_cs at every code. Drawn, and simulated from its extraction |
 | wurx_fvf | ip/wurx_fvf.spice | Flipped voltage follower at 1.0 mA with AC-coupled input, series mute switch after the follower, a dummy load that holds its load while muted, R1 near 215 ohm and a DC-blocking capacitor |
 | wurx_lobuf | ip/wurx_lobuf.spice | Gated inverter chains that drive the switch gates rail to rail, held low in power-down |
 | wurx_mixer | ip/wurx_mixer.spice | Four lvt NMOS switches with source and drain at vcm |
@@ -96,13 +96,13 @@ Every bench is listed in signoff/wurx.toml and runs at tt, ss_cold, ss_hot, ff_h
 | conv_gain | 1.5 us transient of the whole macro at -50 dBm, 917 MHz RF, 915 MHz LO, gain from a 1 us Fourier window; also the switch overdrive |
 | receive | 3.2 us transient from power-down, gain 2 us after en rises (tt) |
 | nf | .noise of the whole macro at fLO and its odd harmonics up to 7 fLO, folded by 1/n^2, and a static .noise of R1, the mixer and the TIA at 2 MHz |
-| balance | two ngspice runs a mismatch sample: the transistors at the 16 trim codes with both followers active, with the figures that the model takes, then the model alone for the trim procedure's readings at the baseband outputs; imbalance after trim and at the default code, phase at every code |
+| balance | two ngspice runs a mismatch sample: the transistors at the 16 trim codes with both followers active, with the figures that the model takes, then the model alone for the trim procedure's readings at the baseband outputs; imbalance after trim and at the default code, phase at every code, and the chosen and best codes' distances from the ends of the range |
 | wakeup | a 1 us reference run from the enabled operating point, then a 2.5 us run from power-down with both outputs pulled to vdd, en rising at 0.1 us |
 | supply, pd_current | short transients of the active and the power-down current |
-| tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads; the TIA is driven by both followers with R1 and Cdc and the mixer held in one phase |
+| tia_loop, fvf_loop | loop gain by Tian's two injections, with both loads; the TIA is driven by both followers with R1 and Cdc and the mixer held in one phase; each follower's loop is broken in turn, active and muted, and the least margin is judged |
 | bias_start | enable step and slow supply ramp of the bias block, loaded by the real blocks with an ammeter in each bias line |
 | lna_gain | LNA output gains, mute shift and CS gain per code at 917 MHz |
-| saturation | least Vds - Vdsat of every signal-path device at trim codes 0, 8 and 15; the LNA's devices are found by their nets in the netlist |
+| saturation | least Vds - Vdsat of every signal-path device at trim codes 0, 8 and 12 to 15; the LNA's devices are found by their nets in the netlist |
 | model | block runs of the transistors that fit the Verilog-A model at the corner (LNA per-code gains and input admittance, follower transconductance and compression, TIA transimpedance), the model and the transistors on the gain test, and a two-tone IIP3 on the model |
 | trim_table | no row: the model's CS-only reading of the trim at every code at tt, run by `make table` |
 | gain_sweep | no row: conversion gain at 800, 850, 875, 900, 917, 950 and 1000 MHz with the LO 2 MHz below, each from a 1.5 us transient as in conv_gain, at tt, run by `make curves` from curves/wurx_curves.toml |
