@@ -41,7 +41,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(PNG, 2400, 500)
+    box = layout.top_cell().dbbox()
+    view.save_image(PNG, 2400, max(300, round(2400 * box.height() / box.width())))
 
 
 if __name__ == "__main__":
