@@ -5,7 +5,7 @@ BENCH ?= conv_gain
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all setup typical sim test table layout model crossings curves signoff lock clean
+.PHONY: all setup typical sim test table layout model crossings curves rc signoff lock clean
 
 all: test
 
@@ -71,6 +71,25 @@ curves: layout model
 	git rev-parse HEAD > $(CURVES_RUNS)/commit
 	git status --porcelain --untracked-files=no > $(CURVES_RUNS)/changes
 	signoff sim $(CURVES_CONFIG) gain_sweep --corner tt --out $(CURVES_RUNS)/tt
+
+# the LNA with wire resistance against capacitance only, outside CI, then doc/rc.md from the runs
+RC_CONFIG = rc/wurx_rc.toml
+RC_BENCHES = lna_gain s11 balance
+RC_RUNS = build/rc
+RC_SIM = signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner tt,ff_hot_lowv --samples 5 -j 1
+
+rc: layout model
+	rm -rf $(RC_RUNS)
+	mkdir -p $(RC_RUNS)
+	git rev-parse HEAD > $(RC_RUNS)/commit
+	git status --porcelain --untracked-files=no > $(RC_RUNS)/changes
+	$(MAKE) -j 2 rc-c rc-rc
+	$(PYTHON) -m rc.report $(RC_RUNS) doc/rc.md $(RC_CONFIG)
+
+# a missed row makes signoff sim exit 1, so its status is kept and the generator reads the results
+rc-%:
+	echo "$(RC_SIM) -D parasitics=$* --out $(RC_RUNS)/$*" > $(RC_RUNS)/$*.cmd
+	$(RC_SIM) -D parasitics=$* --out $(RC_RUNS)/$* > $(RC_RUNS)/$*.log 2>&1; echo $$? > $(RC_RUNS)/$*.status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
