@@ -29,11 +29,11 @@ FIGURES = [
 ]
 ROWS = ["balance_gain", "balance_phase", "balance_gain_untrimmed", "balance_phase_untrimmed"]
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
 def read_figures(path):
-    """The 'name = number' lines of a bench's run log."""
+    """The 'name = number' lines of a bench's run log; a measure's line goes on with 'at='."""
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: no such file")

@@ -33,7 +33,7 @@ def write_run(folder, offset):
         )
         s11 = folder / "spec" / "s11" / corner
         s11.mkdir(parents=True)
-        s11.joinpath("run.log").write_text(f"s11_max_db = {-15.0 + offset}\n")
+        s11.joinpath("run.log").write_text(f"s11_max_db          =  {-15.0 + offset:e} at=  1.000000e+09\n")
     folder.joinpath("spec", "table.md").write_text(
         HEADER + "".join(f"| {about} | at most 1 | 0.5 | dB | tt | 0.1 | 0.5 | met |\n" for about in ABOUTS.values())
     )
