@@ -3,13 +3,16 @@
 set cs_fingers 35
 set diode_fingers 4
 set rcg_units 18
-set rcs_units 27
-set trim_unit 2.0                ;# side of one phase-trim MIM unit, um
-set cpg_size 6.0                 ;# side of XCpg, um
+set rcs_units 26
+set cas_fingers 18
+set trim_unit 3.2                ;# side of one phase-trim MIM unit, um
+set cpg_size 7.6                 ;# side of XCpg, um
+set sink_l 3.85
 
 set finger_w 5.33
 set finger_l 0.25
 set unit_l 13.44
+set leg_l 10.34
 set leg_units {3 8 2 4 1 2 0 1}
 
 # DC CURRENTS AND LIMITS
@@ -592,13 +595,14 @@ set x_trim [expr {$x_alley + $alley_width + 2.5}]
 set ct_lines {}
 proc trim_block {x0 y0} {
     global trim_unit leg_units ct_lines
+    # Switches keep 4 um apart, so that each exit rises clear of the other legs' plate drops.
     set x $x0
     set tops {}
     set exits {}
     foreach {bit w nf} {3 2 4 2 2 2 1 2 1 0 1 1} {
         set box [mos XMct$bit nfet $w 0.15 $nf $x $y0 vss@top ct$bit trim${bit}_b vss@top [list local_b [list ct_exit $bit]]]
         lappend tops [lindex $box 3]
-        set x [expr {[lindex $box 2] + 3.0}]
+        set x [expr {[lindex $box 2] + 4.0}]
     }
     set ring_top [tcl::mathfunc::max {*}$tops]
     global ct_bus
@@ -661,7 +665,7 @@ proc rf_drop {net x y} {
     via_block via3 $x $y_rfin $width $cg
 }
 set x [expr {$x_trim_end + 1.0}]
-set sink [res XRsink sky130_fd_pr__res_high_po_5p73 4.54 $x $y1 vss@top rf_in [list current [dict get $current cg] local_bottom rf_drop ring vss@top]]
+set sink [res XRsink sky130_fd_pr__res_high_po_5p73 $sink_l $x $y1 vss@top rf_in [list current [dict get $current cg] local_bottom rf_drop ring vss@top]]
 set x_rfin_end [expr {[lindex $sink 2] + 0.9}]
 
 # A dummy's gate and both of its columns tie to the ring side on metal 1, below the device.
@@ -871,11 +875,11 @@ riser vss@top $vss_x [dict get $cs_box y_vss] [riser_width_for vss@top [dict get
 # CS ring's left part. Straps from top to bottom: out_cs, vb_cs, cs_d, dio_d. The gates join
 # on metal 1 strips at both ends and on one metal 3 piece left of the first XMcas finger.
 proc cascode_stage {x0 y0 cs} {
-    global clear ring_width current
+    global clear ring_width current cas_fingers
     set w 6
     set l 0.15
     set cs_current [dict get $current cs]
-    set cas_nf 19
+    set cas_nf $cas_fingers
     set parts [list [expr {($cas_nf + 1) / 2}] [expr {$cas_nf / 2}]]
     set x [expr {$x0 + $ring_width + $clear}]
     set y [expr {$y0 + $ring_width + $clear}]
@@ -1004,14 +1008,31 @@ if {$unit_current > $unit_limit} { fail "Rcs unit at [format %.3f $unit_current]
 set y_ocs [expr {$row1_top + 3.2 + 1.25}]
 set y_ocg [expr {$y_ocs + 1.25 + 0.8 + 0.55}]
 set x_array [expr {$x_alley + $alley_width}]
-set bbox [place XRload sky130_fd_pr__res_high_po_0p69 [expr {$x_array + 0.265}] [expr {$y_ocg + 1.4}] [list l $unit_l nx $nx guard 1 viagl 100 viagr 100]]
-lassign $bbox ax1 ay1 ax2 ay2
+set ax1 $x_array
+set ay1 [expr {$y_ocg + 1.135}]
+set ax2 [expr {$ax1 + ($nx - 1) * 1.17 + 0.69 + 2 * 0.83}]
+set ay2 [expr {$ay1 + $unit_l + 4.16 + 2 * 0.83}]
 set acx [expr {($ax1 + $ax2) / 2.0}]
 set acy [expr {($ay1 + $ay2) / 2.0}]
-set pad [expr {$unit_l / 2.0 + 0.9975}]
-set y_top [expr {$acy + $pad}]
-set y_bottom [expr {$acy - $pad}]
 proc bar_x {k} { global acx nx; expr {$acx + ($k - ($nx - 1) / 2.0) * 1.17} }
+
+# The leg units are shorter than the others, so the units are placed one by one, all centred
+# on the array's middle line, inside one ring of the generator's own size for the longest.
+proc unit_length {role} {
+    global unit_l leg_l
+    expr {[string match leg* $role] ? $leg_l : $unit_l}
+}
+proc unit_ends {role} {
+    global acy
+    set pad [expr {[unit_length $role] / 2.0 + 0.9975}]
+    list [expr {$acy + $pad}] [expr {$acy - $pad}]
+}
+for {set k 0} {$k < $nx} {incr k} {
+    set length [unit_length [lindex $roles $k]]
+    place XRload_$k sky130_fd_pr__res_high_po_0p69 [expr {[bar_x $k] - 0.345}] [expr {$acy - ($length + 4.16) / 2.0}] [list l $length nx 1 guard 0]
+}
+ring [expr {$ax1 + 0.18}] [expr {$ay1 + 0.18}] [expr {$ax2 - 0.18}] [expr {$ay2 - 0.18}] p
+lassign [unit_ends rcs] y_top y_bottom
 
 # Straps: vdd and the legs above the array, out_cg and out_cs below it
 set leg_width [width_for metal2 [dict get $current leg] 1.0]
@@ -1057,7 +1078,7 @@ for {set k 0} {$k < $nx} {incr k} {
         default { set ends [list leg[string index $role end] out_cs] }
     }
     dict lappend bars $role $x
-    foreach net $ends y [list $y_top $y_bottom] {
+    foreach net $ends y [unit_ends $role] {
         via1 $x $y v $unit_cuts
         via2 $x $y
         segment $net $x $y [dict get $strap_y $net] 0.3
