@@ -1,6 +1,7 @@
 # SIZES
 # Finger, unit and capacitor counts follow ip/wurx_lna.spice; each is a one-line change here.
 set cs_fingers 35
+set cg_fingers 15
 set diode_fingers 4
 set rcg_units 18
 set rcs_units 26
@@ -679,45 +680,51 @@ proc dummy_tie {x cy half_w ring_x} {
     }
 }
 
-# CG device, 15 fingers with one dummy finger each side
+# CG DEVICE
+# 15 one-finger units and a dummy at each end. At L = 0.25 um the generator contacts the
+# gates of a multi-finger device at alternate ends only, so each finger is a unit of its own,
+# its gate contacted at both ends and joined on metal 1 strips above and below the row.
 proc cg_stage {x0 y0} {
-    global clear ring_width finger_w finger_l current
+    global clear ring_width finger_w finger_l current cg_fingers
     set w $finger_w
     set l $finger_l
     set cg [dict get $current cg]
     set dev_x [expr {$x0 + $ring_width + $clear}]
     set dev_y [expr {$y0 + $ring_width + $clear}]
-    set left [place XMcg_dl sky130_fd_pr__nfet_01v8 $dev_x $dev_y [list w $w l $l nf 1 guard 0]]
-    set main [place XMcg sky130_fd_pr__nfet_01v8 [expr {[lindex $left 2] + 0.27}] $dev_y [list w $w l $l nf 15 guard 0]]
-    set right [place XMcg_dr sky130_fd_pr__nfet_01v8 [expr {[lindex $main 2] + 0.27}] $dev_y [list w $w l $l nf 1 guard 0]]
-    set rx2 [expr {[lindex $right 2] + $clear + $ring_width}]
-    set ry2 [expr {[lindex $main 3] + $clear + $ring_width}]
+    set count [expr {$cg_fingers + 2}]
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set name [expr {$i == 0 ? "XMcg_dl" : $i == $count - 1 ? "XMcg_dr" : "XMcg_u$i"}]
+        set bbox [place $name sky130_fd_pr__nfet_01v8 [expr {$dev_x + $i * 1.10}] $dev_y [list w $w l $l nf 1 guard 0]]
+        lappend xs [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+    }
+    set rx2 [expr {[lindex $bbox 2] + $clear + $ring_width}]
+    set ry2 [expr {[lindex $bbox 3] + $clear + $ring_width}]
     ring $x0 $y0 $rx2 $ry2 p
 
-    set cy [expr {([lindex $main 1] + [lindex $main 3]) / 2.0}]
-    set cx [expr {([lindex $main 0] + [lindex $main 2]) / 2.0}]
-    set pitch [expr {$l + 0.29}]
+    set cy [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
     set ya [expr {$cy + $w / 4.0}]
     set yb [expr {$cy - $w / 4.0}]
     set gate_y [expr {$w / 2.0 + 0.275}]
     set xa [expr {$x0 - 1.3}]
     set xb [expr {$rx2 + 0.9}]
-    set cuts [cuts_for via1 [expr {$cg / 8.0}]]
+    set cuts [cuts_for via1 [expr {$cg / $cg_fingers}]]
     set cuts [expr {max(2, $cuts)}]
-    for {set i 0} {$i <= 15} {incr i} {
-        set x [expr {$cx + ($i - 7.5) * $pitch}]
-        via1 $x [expr {$i % 2 == 0 ? $ya : $yb}] v $cuts
+    set fingers [lrange $xs 1 end-1]
+    foreach x $fingers {
+        via1 [expr {$x - 0.27}] $ya v $cuts
+        via1 [expr {$x + 0.27}] $yb v $cuts
     }
+    set g0 [lindex $fingers 0]
+    set gn [lindex $fingers end]
     set strap [width_for metal2 $cg 0.6]
-    hwire metal2 [expr {$xa - 0.5}] [expr {$cx + 7 * $pitch}] $ya $strap
-    hwire metal2 [expr {$cx - 7 * $pitch}] [expr {$xb + 0.5}] $yb $strap
+    hwire metal2 [expr {$xa - 0.5}] [expr {$gn - 0.27}] $ya $strap
+    hwire metal2 [expr {$g0 + 0.27}] [expr {$xb + 0.5}] $yb $strap
     set riser_w [width_for metal3 $cg 0.5]
     via_block via2 $xa $ya $riser_w $cg
     via_block via2 $xb $yb $riser_w $cg
     rf_drop rf_in $xa $ya
 
-    set g0 [expr {$cx - 7 * $pitch}]
-    set gn [expr {$cx + 7 * $pitch}]
     foreach side {1 -1} {
         hwire metal1 [expr {$g0 - 0.145}] [expr {$gn + 0.145}] [expr {$cy + $side * $gate_y}] 0.23
         m1m3 $g0 [expr {$cy + $side * $gate_y}]
@@ -725,8 +732,8 @@ proc cg_stage {x0 y0} {
     segment vg_cg $g0 [expr {$cy - $gate_y}] [expr {$cy + $gate_y}]
     riser vg_cg $g0 [expr {$cy - $gate_y}]
 
-    foreach box [list $left $right] ring_x [list [expr {$x0 + 0.085}] [expr {$rx2 - 0.085}]] {
-        dummy_tie [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] $cy [expr {$w / 2.0}] $ring_x
+    foreach x [list [lindex $xs 0] [lindex $xs end]] ring_x [list [expr {$x0 + 0.085}] [expr {$rx2 - 0.085}]] {
+        dummy_tie $x $cy [expr {$w / 2.0}] $ring_x
     }
     m1m3 [expr {$x0 + $ring_width / 2.0}] [expr {$ry2 - 0.6}] v
     riser vss@top [expr {$x0 + $ring_width / 2.0}] [expr {$ry2 - 0.6}]
@@ -1358,6 +1365,13 @@ set cs_ohm [expr {($column_ohm + [dict get $cut_ohm via1] / [dict get $cs_box cu
 puts [format "wurx_lna: CS source return %.3f ohm (metal 1 columns, %d via1 cuts a finger, metal 2 to 4 strap of %.1f um to the vss edge)" \
     $cs_ohm [dict get $cs_box cuts] [dict get $cs_box strap]]
 if {$cs_ohm >= 1.0} { fail "CS source return of [format %.3f $cs_ohm] ohm" }
+
+# CG gate: distributed poly of each finger fed from both ends, one poly contact and one mcon an end
+set gate_sheet 48.2
+set gate_contact [expr {152.0 + 9.3}]
+set finger_ohm [expr {$gate_sheet * $finger_w / $finger_l / 12.0 + $gate_contact / 2.0}]
+puts [format "wurx_lna: CG gate poly %.1f ohm (%d fingers contacted at both ends, %.0f ohm a finger)" \
+    [expr {$finger_ohm / $cg_fingers}] $cg_fingers $finger_ohm]
 
 # Loads: unit stubs to the vdd strap, the strap to the vdd port
 foreach role {rcg rcs} {
