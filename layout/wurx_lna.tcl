@@ -537,20 +537,10 @@ proc plate_drop {x y_bottom width net {current 0}} {
     return $y
 }
 
-# UPPER ROW, DC DECOUPLING
-# CG gate decoupling in two mirrored columns, cascode gate decoupling in one column.
+# UPPER ROW, CASCODE GATE DECOUPLING
 set y_row [expr {$upper_y + 2.9}]
-set quad [cap_pair XCcg {A B C D} 22.5 0.0 $y_row]
-set bar_x [expr {([lindex [dict get $quad bar] 0] + [lindex [dict get $quad bar] 1]) / 2.0}]
-vwire metal4 $bar_x [expr {$y_row - 1.7}] [expr {$y_row + 1.0}] 1.0
-via3 $bar_x [expr {$y_row - 1.7}]
-riser vg_cg $bar_x [expr {$y_row - 1.7}]
-foreach side {left right} {
-    set strip_x [dict get [dict get $quad $side] strip_x]
-    set y [plate_drop $strip_x [expr {$y_row + 0.06}] 0.48 vss@top]
-    riser vss@top $strip_x $y
-}
-set column [cap_column XCcas {A B} 22.6 [expr {[dict get $quad x2] + 3.0}] $y_row 0]
+# The column starts 1 um in, so that its cas_g riser clears the trim0_b riser of the lower row.
+set column [cap_column XCcas {A B} 22.6 1.0 $y_row 0]
 foreach key {top_x strip_x} net {cas_g vss@top} {
     set y [plate_drop [dict get $column $key] [expr {$y_row + 0.06}] 0.48 $net]
     riser $net [dict get $column $key] $y
@@ -559,8 +549,9 @@ set x_rf [expr {[dict get $column x2] + 4.0}]
 
 # RF ZONE
 # Left to right above the channel: the coupling capacitors, an alley for the risers of the
-# trim switches, the phase-trim capacitors with their switches, the sink, the CG stage and the
-# CS stage with its cascode above it, the CS source strap ending at the cell edge as vss.
+# trim switches, the phase-trim capacitors with their switches, the CG gate decoupling, the
+# sink, the CG stage and the CS stage with its cascode above it, the CS source strap ending at
+# the cell edge as vss.
 # The load array spans them from above; its switches stand over the alley.
 set y_rf $upper_y
 set y_rfin [expr {$y_rf - 0.2}]
@@ -655,6 +646,25 @@ foreach item $ct_exits {
     segment ct$bit $x $y [dict get $ct_bus $bit]
     via2 $x [dict get $ct_bus $bit]
 }
+
+# CG GATE DECOUPLING
+# Two mirrored columns between the trim block and the sink, so that vg_cg and vss@top run
+# only a few microns of track to the CG gate and ring.
+proc cg_decoupling {x y} {
+    set quad [cap_pair XCcg {A B C D} 22.5 $x $y]
+    set bar_x [expr {([lindex [dict get $quad bar] 0] + [lindex [dict get $quad bar] 1]) / 2.0}]
+    vwire metal4 $bar_x [expr {$y - 1.7}] [expr {$y + 1.0}] 1.0
+    via_array via3 [expr {$bar_x - 0.5}] [expr {$y - 2.2}] [expr {$bar_x + 0.5}] [expr {$y - 1.2}]
+    riser vg_cg $bar_x [expr {$y - 1.7}] 1.0
+    foreach side {left right} {
+        set strip_x [dict get [dict get $quad $side] strip_x]
+        set drop_y [plate_drop $strip_x [expr {$y + 0.06}] 0.48 vss@top]
+        riser vss@top $strip_x $drop_y
+    }
+    return $quad
+}
+set quad [cg_decoupling [expr {$x_trim_end + 2.0}] $y1]
+set x_trim_end [dict get $quad x2]
 
 # SINK AND CG STAGE
 # Both reach the rf_in corridor below them on metal 3 from their rf_in straps.
@@ -969,7 +979,7 @@ proc cascode_stage {x0 y0 cs} {
     return [dict create x2 $rx2 y2 $ry2 y_out $y_out c0 $c0 c1 $c1 join_x $join_x]
 }
 set cascode [cascode_stage $x_cs [expr {[dict get $cs_box y2] + 0.6}] $cs_box]
-set row1_top [tcl::mathfunc::max $trim_top [dict get $cpg y2] [dict get $cascode y2] [lindex $sink 3]]
+set row1_top [tcl::mathfunc::max $trim_top [dict get $quad y2] [dict get $cpg y2] [dict get $cascode y2] [lindex $sink 3]]
 
 # LOAD ARRAY
 # Rcg, the fixed Rcs and the trim legs are units of one array. The order is mirror-symmetric
@@ -1172,7 +1182,13 @@ foreach part {0.25 0.75} {
 }
 set x_far [expr {max($ax2, [dict get $cascode x2]) + 2.0}]
 land out_cg $cg_out_x $cg_out_y [width_for metal4 [dict get $current cg] 0.8] [dict get $current cg]
-land out_cg [dict get $cpg top_x] [expr {[dict get $cpg y2] - 0.4}] [dict get $cpg line] 0
+
+# XCpg joins the CG drain's line beside it rather than landing on its own, because the out_cs
+# lines from the cascode pass over it towards the array.
+set cpg_line [dict get $cpg line]
+set cpg_join_y [expr {[dict get $cpg y2] + 0.6 + $cpg_line / 2.0}]
+vwire metal4 [dict get $cpg top_x] [expr {[dict get $cpg y2] - 0.4}] [expr {$cpg_join_y + $cpg_line / 2.0}] $cpg_line
+hwire metal4 [expr {[dict get $cpg top_x] - $cpg_line / 2.0}] $cg_out_x $cpg_join_y $cpg_line
 foreach line $ct_lines {
     lassign $line lx ly width
     land out_cs $lx [expr {$ly - 0.4}] $width 0
