@@ -20,26 +20,23 @@ XMcg out_cg vg_cg rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=15 ad=12.37 a
 * sink near 330 ohm, 1.5 mA at rf_in near 0.5 V
 XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=3.85
 * Rcg near 410 ohm, out_cg near 1.2 V
-* Rcg, the fixed Rcs and the trim legs are units of one array, each 0.69 by 13.44 um and near
-* 7.4 kohm, so that the CS/CG load ratio tracks. At most 140 uA a unit, 200 uA/um.
-XRcg0 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg1 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg2 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg3 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg4 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg5 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg6 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg7 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg8 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg9 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg10 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg11 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg12 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg13 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg14 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg15 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg16 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcg17 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+* Rcg, the fixed Rcs and the trim legs are units of one array, 0.69 by 10.45 um and near
+* 5.7 kohm (the legs 0.69 by 8.04 um), so that the CS/CG load ratio tracks. At most 180 uA a
+* unit, 260 uA/um.
+XRcg0 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg1 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg2 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg3 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg4 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg5 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg6 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg7 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg8 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg9 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg10 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg11 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg12 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcg13 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
 * out_cg carries the CS path's own delay, so the two outputs stay 180 degrees apart
 XCpg out_cg vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 * CG gate decoupling, about 4 pF
@@ -84,41 +81,41 @@ XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 XCcasB cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * CS STAGE
-* 35 fingers of 5.33/0.25 um at 100 uA, 3.5 mA (35:4 to the diode), gm near 30 mS
-XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=186.55 l=0.25 nf=35 ad=27.82 as=27.82 pd=202.3 ps=202.3
+* 45 fingers of 5.33/0.25 um at 100 uA, 4.5 mA (45:4 to the diode), gm near 39 mS for the noise figure
+XMcs cs_d g_cs vss vss sky130_fd_pr__nfet_01v8 w=239.85 l=0.25 nf=45 ad=35.55 as=35.55 pd=258.5 ps=258.5
 * cascode cuts the Miller capacitance and stacks the CS off in power-down
-* 19 fingers of 6 um, within 10 % of the density of the diode's cascode
-XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.66 as=17.4 pd=113.2 ps=125.8
+* 22 fingers of 6 um, within 3 % of the density of the diode's cascode
+XMcas out_cs cas_g cs_d vss sky130_fd_pr__nfet_01v8 w=132 l=0.15 nf=22 ad=19.14 as=20.88 pd=138.4 ps=150.96
 
 * CS LOAD AND TRIM
-* fixed part from 27 units, so the largest step (code 14 to 15) is 0.32 dB. Code 8 near 217 ohm.
+* fixed part from 26 units; the legs' shorter units keep the low-code steps near 0.25 dB. Code 8 near 165 ohm.
 
-XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs3 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs4 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs5 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs6 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs7 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs8 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs9 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs10 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs11 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs12 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs13 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs14 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs15 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs16 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs17 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs18 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs19 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs20 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs21 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs22 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs23 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs24 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
-XRcs25 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=13.44
+XRcs0 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs1 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs2 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs3 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs4 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs5 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs6 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs7 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs8 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs9 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs10 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs11 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs12 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs13 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs14 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs15 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs16 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs17 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs18 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs19 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs20 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs21 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs22 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs23 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs24 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
+XRcs25 vdd out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.45
 XMt0_i trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt0_ip trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt0_na sw0 en_buf t0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -128,7 +125,7 @@ XMt0_pb sw0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 * Static switches: fingers of 10 um keep the width in few devices.
 * LSB leg, one unit, switch near 5 % of it
 XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
+XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
 * Each leg unit brings one MIM unit, switched to vss while its leg conducts, so the load's
 * conductance and capacitance change together and the pole at out_cs holds at every code.
 XMct0 ct0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -142,8 +139,8 @@ XMt1_pa sw1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMt1_pb sw1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg of two units, switch near 5 % of it
 XMsw1 leg1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
+XRleg1_0 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg1_1 leg1 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
 XMct1 ct1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCt1_0 out_cs ct1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCt1_1 out_cs ct1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -156,10 +153,10 @@ XMt2_pa sw2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMt2_pb sw2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg of four units, switch near 5 % of it
 XMsw2 leg2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg2_2 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg2_3 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
+XRleg2_0 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg2_1 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg2_2 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg2_3 leg2 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
 XMct2 ct2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XCt2_0 out_cs ct2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCt2_1 out_cs ct2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -174,14 +171,14 @@ XMt3_pa sw3 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XMt3_pb sw3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSB leg, eight units, switch near 5 % of it
 XMsw3 leg3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
-XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_2 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_3 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_4 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_5 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_6 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
-XRleg3_7 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=10.34
+XRleg3_0 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_1 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_2 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_3 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_4 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_5 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_6 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
+XRleg3_7 leg3 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
 XMct3 ct3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XCt3_0 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCt3_1 out_cs ct3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

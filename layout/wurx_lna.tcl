@@ -1,28 +1,28 @@
 # SIZES
 # Finger, unit and capacitor counts follow ip/wurx_lna.spice; each is a one-line change here.
-set cs_fingers 35
+set cs_fingers 45
 set cg_fingers 15
 set diode_fingers 4
-set rcg_units 18
+set rcg_units 14
 set rcs_units 26
-set cas_fingers 18
+set cas_fingers 22
 set trim_unit 3.2                ;# side of one phase-trim MIM unit, um
 set cpg_size 7.6                 ;# side of XCpg, um
 set sink_l 3.85
 
 set finger_w 5.33
 set finger_l 0.25
-set unit_l 13.44
-set leg_l 10.34
+set unit_l 10.45
+set leg_l 8.04
 set leg_units {3 8 2 4 1 2 0 1}
 
 # DC CURRENTS AND LIMITS
 # Currents in mA. Limits at 90 C from the kit's technology LEF, in mA/um of width or mA a cut.
-set current [dict create cs 3.5 cg 1.5 rcg 1.5 rcs 3.5 diode 0.4 supply 5.5 leg 1.0]
+set current [dict create cs 4.5 cg 1.5 rcg 1.5 rcs 4.5 diode 0.4 supply 6.5 leg 1.0]
 set density [dict create metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8]
 set cut_limit [dict create via1 0.29 via2 0.48 via3 0.48]
 set margin 2.0
-set unit_limit 0.14              ;# mA a load unit, from the schematic
+set unit_limit 0.18              ;# mA a load unit, from the schematic
 
 # Sheet resistance in ohm/sq and ohm a cut, nominal extraction style of the kit's Magic technology
 set sheet [dict create metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047]
@@ -948,7 +948,7 @@ proc cascode_stage {x0 y0 cs} {
     }
     segment cas_g $join_x [expr {$cy - $gate_y}] [expr {$cy + $gate_y}]
 
-    set strap 1.3
+    set strap 1.4
     check_width "cascode drain strap" metal3 $strap $cs_current
     stack {metal2 metal3} [expr {$c0 - 0.3}] [expr {$c1 + 0.3}] $y_out $strap
     stack {metal2 metal3} [expr {$c0 - 0.3}] [expr {$c1 + 0.3}] $y_csd $strap
@@ -1162,6 +1162,9 @@ proc land {net x y width current} {
         set across [expr {max(min($width, 0.8), 0.6)}]
         via_block via3 $land_x $to $across $current
         via_block via2 $land_x $to $across $current
+        # The via pads stand out of the line by their enclosure, so the line takes their width
+        # down to the jog's lower edge, which leaves no notch on a short line.
+        vwire metal4 $land_x [expr {$jog_y - $width / 2.0}] $to [expr {$across + 0.06}]
     } else {
         set across 0.4
         via3 $land_x $to
@@ -1306,11 +1309,11 @@ select clear
 set edge_top [expr {$cell_y2 + 1.0}]
 set edge_left [expr {$cell_x1 - 1.0}]
 
-set port_width 0.8
+set port_width 0.86
 set port_shapes {}
 foreach net {out_cg out_cs} k [list $out_k [expr {$nx - 1 - $out_k}]] {
     set x [bar_x $k]
-    dict set port_shapes $net [list [expr {$x - $port_width / 2.0}] [expr {$y_ocs - 0.4}] [expr {$x + $port_width / 2.0}] $edge_top]
+    dict set port_shapes $net [list [expr {$x - $port_width / 2.0}] [expr {[dict get $strap_y $net] - 0.4}] [expr {$x + $port_width / 2.0}] $edge_top]
 }
 dict set port_shapes rf_in [list [expr {$rfin_x - 1.0}] [expr {$y1 + 1.0}] [expr {$rfin_x + 1.0}] $edge_top]
 dict set port_shapes vdd [list [expr {$vdd_port_x - $vdd_port_w / 2.0}] [expr {$y_vdd - 0.5}] [expr {$vdd_port_x + $vdd_port_w / 2.0}] $edge_top]
