@@ -30,31 +30,31 @@ The nf bench splits the cascade at the R1 inputs. Everything ahead of R1 (source
 The first mirror's cascode takes its gate from the 11/18 tap of the vcm divider, and the reference diode has a matching cascode finger, so both mirror devices see the same drain voltage and every device of the mirror is saturated at every corner (the note on headroom at low supply). The least saturation margin of the signal-path devices is taken at trim codes 0, 8 and 12 to 15 and must be 50 mV or more (the LNA section).
 
 ## LNA bias and trim
-The CS device is made of the CG device's finger (5.33/0.25 um) at the CG device's current, 100 uA a finger: 35 fingers at 3.5 mA, against 15 fingers at 1.5 mA in the CG device. Like length and current density make the CS/CG gm ratio follow process. The 50 uA of ib_cs is multiplied by 8 inside the LNA into a diode of 4 such fingers. The cascode gate cas_g is referred to vss: a diode-connected NMOS (2/2 um) at 50 uA from one more finger of the LNA's PMOS mirror puts it near 1.24 V at tt, and the diode has its own cascode on cas_g with its gate taken from that cascode's drain, so the diode and the CS device both sit at about 0.33 V of Vds at every supply. In power-down the mirror is off and cas_g is pulled to vss, which stacks the CS device off. The sink resistor and the replica's 15 units are about 290 ohm each, so rf_in sits near 0.44 V at tt and 0.51 V at ss_hot, which gives the CG device more Vds and the replica's PMOS source (XMPCG) 93 mV of saturation margin at ss_hot.
+The CS device is made of the CG device's finger (5.33/0.25 um) at the CG device's current, 100 uA a finger: 45 fingers at 4.5 mA, against 15 fingers at 1.5 mA in the CG device. Like length and current density make the CS/CG gm ratio follow process. The 50 uA of ib_cs is multiplied by 8 inside the LNA into a diode of 4 such fingers. The cascode gate cas_g is referred to vss: a diode-connected NMOS (2/2 um) at 50 uA from one more finger of the LNA's PMOS mirror puts it near 1.24 V at tt, and the diode has its own cascode on cas_g with its gate taken from that cascode's drain, so the diode and the CS device both sit at about 0.33 V of Vds at every supply. In power-down the mirror is off and cas_g is pulled to vss, which stacks the CS device off. The sink resistor and the replica's 15 units are about 290 ohm each, so rf_in sits near 0.44 V at tt and 0.51 V at ss_hot, which gives the CG device more Vds and the replica's PMOS source (XMPCG) 93 mV of saturation margin at ss_hot.
 
-Rcg, the fixed part of Rcs and the four trim legs are units of one array: Rcg is 18 units and the fixed Rcs 26 units of 0.69 by 13.44 um (about 7.4 kohm), and the legs are 1, 2, 4 and 8 units of 0.69 by 10.34 um, each with its own PMOS switch at vdd_rf. A leg unit conducts about 1.3 main units, which keeps the steps near 0.25 dB at the low codes, where the slow corners' best codes fall, while the fixed 26 units keep the cascode 106 mV in saturation at code 15 at ss_hot. A higher code turns more legs off.
+Rcg, the fixed part of Rcs and the four trim legs are units of one array: Rcg is 14 units and the fixed Rcs 26 units of 0.69 by 10.45 um (about 5.7 kohm), and the legs are 1, 2, 4 and 8 units of 0.69 by 8.04 um, each with its own PMOS switch at vdd_rf. A leg unit conducts about 1.3 main units, which keeps the steps near 0.25 dB at the low codes, where the slow corners' best codes fall, while the fixed 26 units hold the top code's drop at out_cs, and with it the cascode's saturation margin at ss_hot. A higher code turns more legs off.
 
 Each leg unit brings one 3.2 by 3.2 um MIM unit to out_cs, switched to vss by an NMOS while its leg conducts (the gate is the bit's inverse). The load's conductance and capacitance change together, so the pole at out_cs holds at every code and the phase no longer follows the code. A fixed 7.6 by 7.6 um MIM on out_cg takes up the CS path's own delay. The units were sized on the extracted LNA, where the capacitance of the drawn array and switches adds to the CS side.
 
-The code-8 CS/CG gain ratio (cs_cg_ratio_db of lna_gain, LNA schematic, `signoff sim crossings/wurx_crossings.toml lna_gain --schematic` at every corner on commit 23f61a5) stays within 0.56 dB of its tt value at every locked corner and crossing:
+The code-8 CS/CG gain ratio (cs_cg_ratio_db of lna_gain, LNA schematic, `signoff sim crossings/wurx_crossings.toml lna_gain --schematic` at every corner on commit cf18de3) stays within 0.71 dB of its tt value at every locked corner and crossing:
 
 | Corner | Ratio, dB | From tt, dB | Phase error at code 8, deg |
 |---|---|---|---|
-| tt | -0.51 | 0 | 0.21 |
-| ss_cold | -0.44 | +0.06 | 0.26 |
-| ss_hot | +0.05 | +0.55 | 0.10 |
-| ff_hot | -0.62 | -0.11 | 0.38 |
-| ff_hot_lowv | -0.62 | -0.11 | 0.09 |
-| ff_cold | -0.61 | -0.10 | 0.57 |
-| tt_rc_high | -0.23 | +0.27 | 0.26 |
-| tt_rc_low | -0.77 | -0.26 | 0.03 |
-| sf | -0.57 | -0.07 | 0.34 |
-| fs | -0.45 | +0.06 | 0.09 |
-| ss_cold_highv | -0.52 | -0.01 | 0.24 |
-| ss_hot_highv (ss, 1.89 V, 85 C) | -0.15 | +0.36 | 0.63 |
-| ff_cold_lowv (ff, 1.71 V, -20 C) | -0.65 | -0.14 | 0.33 |
+| tt | -0.52 | +0.00 | 3.40 |
+| ss_cold | -0.36 | +0.16 | 3.34 |
+| ss_hot | +0.20 | +0.72 | 3.57 |
+| ff_hot | -0.72 | -0.20 | 3.14 |
+| ff_hot_lowv | -0.71 | -0.19 | 2.82 |
+| ff_cold | -0.71 | -0.19 | 3.16 |
+| tt_rc_high | -0.13 | +0.39 | 4.02 |
+| tt_rc_low | -0.87 | -0.35 | 2.54 |
+| sf | -0.58 | -0.06 | 3.56 |
+| fs | -0.46 | +0.06 | 3.24 |
+| ss_cold_highv | -0.45 | +0.07 | 3.91 |
+| ss_hot_highv (ss, 1.89 V, 85 C) | -0.01 | +0.51 | 4.42 |
+| ff_cold_lowv (ff, 1.71 V, -20 C) | -0.74 | -0.22 | 2.93 |
 
-ss_hot stands out because the CG current falls by about 1.6 % against the replica's there (the replica's drain sits at its gate) and the CG device's output resistance loads Rcg more. On the schematic the phase error of the 16 codes stays within 5 degrees at every corner, and over codes 0, 8 and 12 to 15 the least saturation margin at ss_hot is XMPCG's 92.8 mV, with the CS cascode at 105.8 mV (saturation at tt, ss_hot and ff_hot_lowv on commit 23f61a5's netlist before the phase-trim units were resized, which moves no DC figure). The noise figure pays for the lower CS gm: 8.66 dB at ff_hot_lowv on the schematic (nf), against 7.80 dB with the former CS stage.
+ss_hot stands out because the CG current falls by about 1.6 % against the replica's there (the replica's drain sits at its gate) and the CG device's output resistance loads Rcg more. On the schematic the phase error of the 16 codes stays within 7.8 degrees at every corner (the units are sized on the extracted LNA, where it is flatter), and over codes 0, 8 and 12 to 15 the least saturation margin is the bias master cascode's 60.5 mV at ff_hot, with XMPCG at 92.8 mV and the CS cascode at 95.4 mV at ss_hot (saturation at the five corners on the extracted LNA of 45 fingers, one wiring change before commit cf18de3). The noise figure sets the CS current. With 35 fingers (3.5 mA, gm near 31 mS) it was 8.66 dB at ff_hot_lowv on the schematic and 9.27 dB on the extracted LNA, over the 9 dB limit, because the extraction lowers the LNA's output gain by about 1 dB and the followers and back end count for more (the note on the noise figure with the extracted CS stage). 45 fingers give 8.94 dB there on the extracted LNA (`signoff sim signoff/wurx.toml nf --corner ff_hot_lowv`), 0.06 dB inside the limit, and bring the LNA to about 6.5 mA.
 
 The trim reads the CG-only and CS-only gains at the baseband outputs, with test_cg and then test_cs asserted and the LO running, on the Verilog-A model. For each mismatch sample the balance bench makes one transistor run, which holds the 16-code sweep that the rows judge and the figures that the model takes: the LNA's half-path gains at every code and its input admittance, each follower's transconductance through its mute switch and R1, the TIA's transimpedance at 2 MHz and vcm. A second run, of the model alone, reads the two gains at each code that the procedure asks for. The gap between the two readings differs from the gap between the LNA outputs by the mismatch of the two followers, which the rows do not see, so the chosen code is sometimes one step from the best. The balance bench also prints the chosen code's distance from either end of the range (chosen_edge_codes), which the project row trim_edge holds at 2 codes or more.
 

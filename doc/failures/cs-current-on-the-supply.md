@@ -7,8 +7,8 @@ The CS cascode's gate sat at vdd, so the drain of the 0.15 um CS device sat near
 The CG device (L 0.25 um, about 19 uA/um) and the CS device (L 0.15 um, about 10 uA/um) differ in length and current density, so their gm ratio moves with process. A cascode gate at vdd ties the CS drain to the supply.
 
 ## Fix
-- The CS device and its diode are made of the CG device's finger (5.33/0.25 um) at its current, 100 uA a finger: 35 CS fingers, 4 diode fingers, 15 CG fingers.
+- The CS device and its diode are made of the CG device's finger (5.33/0.25 um) at its current, 100 uA a finger: 45 CS fingers (35 at first, the note on the noise figure with the extracted CS stage), 4 diode fingers, 15 CG fingers.
 - The cascode gate cas_g comes from a diode-connected NMOS referred to vss, fed from the LNA's own PMOS mirror, and the diode has its own cascode on cas_g with its gate taken from that cascode's drain. The CS device and its diode see the same Vds at every supply, near 0.33 V.
-- The load units are twice as long (0.69 by 13.44 um) so that the 27 fixed Rcs units keep every trim step at or under 0.32 dB.
+- The load array and the trim legs were resized with the CS stage (the design notes give the sizes).
 
-On the schematic, the code-8 ratio is -0.12 dB at tt and lies within 0.45 dB of that at every locked corner and crossing but ss_hot (+0.68 dB) and ss at 1.89 V and 85 C (+0.39 dB) (`signoff sim crossings/wurx_crossings.toml lna_gain --schematic`, every corner). At ss_hot the CG current falls by 1.6 % against the replica's, whose drain sits at its gate while the CG device's drain sits about 0.5 V above its source, and the CG's output resistance loads Rcg more. Three sizes of the cascode bias were tried at ss_hot against tt: CS drain at 0.33 V (0.80 dB apart), 0.43 V (0.80 dB) and 0.59 V (0.61 dB, with the cascode out of saturation at ss_hot, code 15). A 4.5 mA CS stage of 45 fingers took the ss_hot ratio to 0.92 dB from tt, and was left out.
+On the schematic, the code-8 ratio is -0.12 dB at tt and lies within 0.45 dB of that at every locked corner and crossing but ss_hot (+0.68 dB) and ss at 1.89 V and 85 C (+0.39 dB) (`signoff sim crossings/wurx_crossings.toml lna_gain --schematic`, every corner). At ss_hot the CG current falls by 1.6 % against the replica's, whose drain sits at its gate while the CG device's drain sits about 0.5 V above its source, and the CG's output resistance loads Rcg more. Three sizes of the cascode bias were tried at ss_hot against tt: CS drain at 0.33 V (0.80 dB apart), 0.43 V (0.80 dB) and 0.59 V (0.61 dB, with the cascode out of saturation at ss_hot, code 15). A 4.5 mA CS stage of 45 fingers took the ss_hot ratio to 0.92 dB from tt with rf_in at 0.5 V; with the shorter sink of the bias review (rf_in near 0.44 V) it sits 0.71 dB from tt, and that stage was taken for the noise figure.
