@@ -476,7 +476,7 @@ below was run with ``signoff sim crossings/wurx_crossings.toml BENCH
        on the schematic are 0.24 to 0.33 dB from code 0 to code 8 and up to
        0.42 dB above (lna_gain at tt, ss_hot and ff_hot_lowv). The fixed Rcs is 26 units, which keeps the cascode 106 mV
        in saturation at code 15 at ss_hot. Over 30 samples at every corner
-       on the schematic, trim_choice is at most 1 and trim_edge at least 4.
+       on the extracted LNA, trim_choice is at most 1 and trim_edge at least 4.
      - Rows ``trim_choice``, ``trim_range`` and ``trim_edge`` over 30
        samples at every corner, with the table from the extracted LNA.
    * - U3
@@ -484,9 +484,10 @@ below was run with ``signoff sim crossings/wurx_crossings.toml BENCH
        schematic, because the CS device's gm falls from about 54 to 31 mS
        and its share of the noise factor from 0.76 to 1.82.
      - moderate
-     - Kept, with the margin stated in the design notes. A 4.5 mA CS stage
-       gave 8.38 dB but moved the ss_hot ratio 0.92 dB from tt, and was
-       left out.
+     - On the extracted LNA the 35-finger stage reached 9.27 dB. The CS
+       stage is 45 fingers at 4.5 mA, with the load units resized to keep
+       the balance, which gives 8.94 dB at ff_hot_lowv on the extracted
+       LNA, 0.06 dB inside the limit.
      - Row ``spec:nf`` at every corner on the extracted LNA.
    * - U4
      - XMPCG keeps 58.4 mV at ss_hot against the 50 mV row.

@@ -11,4 +11,4 @@ The CG device (L 0.25 um, about 19 uA/um) and the CS device (L 0.15 um, about 10
 - The cascode gate cas_g comes from a diode-connected NMOS referred to vss, fed from the LNA's own PMOS mirror, and the diode has its own cascode on cas_g with its gate taken from that cascode's drain. The CS device and its diode see the same Vds at every supply, near 0.33 V.
 - The load array and the trim legs were resized with the CS stage (the design notes give the sizes).
 
-On the schematic, the code-8 ratio is -0.12 dB at tt and lies within 0.45 dB of that at every locked corner and crossing but ss_hot (+0.68 dB) and ss at 1.89 V and 85 C (+0.39 dB) (`signoff sim crossings/wurx_crossings.toml lna_gain --schematic`, every corner). At ss_hot the CG current falls by 1.6 % against the replica's, whose drain sits at its gate while the CG device's drain sits about 0.5 V above its source, and the CG's output resistance loads Rcg more. Three sizes of the cascode bias were tried at ss_hot against tt: CS drain at 0.33 V (0.80 dB apart), 0.43 V (0.80 dB) and 0.59 V (0.61 dB, with the cascode out of saturation at ss_hot, code 15). A 4.5 mA CS stage of 45 fingers took the ss_hot ratio to 0.92 dB from tt with rf_in at 0.5 V; with the shorter sink of the bias review (rf_in near 0.44 V) it sits 0.71 dB from tt, and that stage was taken for the noise figure.
+On the schematic of the final stage, the code-8 ratio is -0.52 dB at tt and lies within 0.71 dB of that at every locked corner and crossing, nearest the edge at ss_hot (+0.71 dB from tt); the design notes give the table. At ss_hot the CG current falls by 1.6 % against the replica's, whose drain sits at its gate while the CG device's drain sits about 0.5 V above its source, and the CG's output resistance loads Rcg more. Three sizes of the cascode bias were tried at ss_hot against tt: CS drain at 0.33 V (0.80 dB apart), 0.43 V (0.80 dB) and 0.59 V (0.61 dB, with the cascode out of saturation at ss_hot, code 15). A 4.5 mA CS stage of 45 fingers took the ss_hot ratio to 0.92 dB from tt with rf_in at 0.5 V; with the shorter sink of the bias review (rf_in near 0.44 V) it sits 0.71 dB from tt, and that stage was taken for the noise figure.
