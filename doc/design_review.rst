@@ -471,11 +471,11 @@ below was run with ``signoff sim crossings/wurx_crossings.toml BENCH
        part by 0.27 dB, and trim steps of 0.18 to 0.23 dB near codes 3 to 6
        put the chosen code 2 codes from the best (limit 1).
      - serious
-     - The leg units are 0.69 by 10.34 um, so each conducts about 1.3 main
-       units. With the phase-trim capacitors that come with them, the steps
+     - The leg units are 0.69 by 8.04 um beside main units of 0.69 by
+       10.45 um, so each conducts about 1.3 main units. With the phase-trim capacitors that come with them, the steps
        on the schematic are 0.24 to 0.33 dB from code 0 to code 8 and up to
-       0.42 dB above (lna_gain at tt, ss_hot and ff_hot_lowv). The fixed Rcs is 26 units, which keeps the cascode 106 mV
-       in saturation at code 15 at ss_hot. Over 30 samples at every corner
+       0.42 dB above (lna_gain at tt, ss_hot and ff_hot_lowv). The fixed Rcs is 26 units, which keeps the cascode 95 mV
+       in saturation at code 15 at ss_hot on the extracted LNA. Over 30 samples at every corner
        on the extracted LNA, trim_choice is at most 1 and trim_edge at least 4.
      - Rows ``trim_choice``, ``trim_range`` and ``trim_edge`` over 30
        samples at every corner, with the table from the extracted LNA.
