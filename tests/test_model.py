@@ -180,6 +180,21 @@ def test_compression_error_reads_a_reading_off_the_curve():
     assert compression_error_db(amplitudes[::-1], currents[::-1], 3e-3, 1.2e-3, 0) == pytest.approx(-0.25, abs=1e-9)
 
 
+def test_compression_fit_takes_a_flat_start_and_refuses_expansion():
+    from wurx.model import fit_compression
+
+    amplitudes, currents = compression_readings(1.2e-3)
+    flat = list(currents)
+    flat[1] = currents[0] * 2 * 1.0003
+    assert fit_compression(amplitudes, flat, 3e-3) > 0
+    rising = list(currents)
+    rising[1] = currents[0] * 2 * 1.02
+    with pytest.raises(DataError):
+        fit_compression(amplitudes, rising, 3e-3)
+    with pytest.raises(DataError):
+        fit_compression(amplitudes[::-1], rising[::-1], 3e-3)
+
+
 def test_compression_fit_refuses_flat_rising_or_garbled_readings():
     from wurx.model import fit_compression
 

@@ -11,6 +11,7 @@ import numpy as np
 from wurx.spicedata import DataError
 
 CODES = 16
+FLAT_RISE = math.log(1.001)  # largest gain step with the drive still taken as flat
 BITS = 4
 F0 = 917e6
 
@@ -138,7 +139,9 @@ def fit_compression(amplitudes, currents, gm_abs):
     measured = np.log(currents / amplitudes / (currents[0] / amplitudes[0]))
     if measured[-1] > math.log(0.99):
         raise DataError(f"the follower compresses by {100 * (1 - math.exp(measured[-1])):.2f} % over the drives, too little to fit")
-    if np.any(np.diff(measured) > 0):
+    # A rise of a few hundredths of a percent between the two least drives is the flat part of the
+    # curve at the reading's resolution; a larger one is expansion, which a tanh cannot follow.
+    if np.any(np.diff(measured) > FLAT_RISE):
         raise DataError("the follower's gain rises with the drive, which a tanh cannot follow")
 
     def relative(current_max):
