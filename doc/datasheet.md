@@ -23,7 +23,7 @@ The noise-cancelling LNA sets the design apart. The CG stage matches the input, 
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_in | in | RF input after the bond wire and pad. Its DC level (near 0.5 V) is set inside, so the source must be AC coupled |
+| rf_in | in | RF input after the bond wire and pad. Its DC level (near 0.44 V at tt) is set inside, so the source must be AC coupled |
 | lo_p, lo_n | in | 915 MHz LO, complementary 0 to vdd square waves |
 | bb_p, bb_n | out | Differential baseband outputs, common mode at vcm (near 0.5 V) |
 | iref | in | Bias reference, sinks 10 uA |
@@ -131,13 +131,13 @@ The model bench fits the model's parameters from block runs of the transistors a
 
 ## Curves
 
-The plots are drawn by doc/plots.py from the run named in each title: `signoff run signoff/wurx.toml` on commit 04ae704, and the gain sweep of `make curves` on commit 42729b8, whose circuits and benches are those of 04ae704. Every curve but the two-tone response is from the transistors with the LNA extracted, and the two-tone response is from the model.
+The plots are drawn by doc/plots.py from the run named in each title: `signoff run signoff/wurx.toml` in `.ci/run` on commit a6e6f4c, and the gain sweep of `make curves` on commit 68b80a1, whose circuits are those of a6e6f4c. Every curve but the two-tone response is from the transistors with the LNA extracted, and the two-tone response is from the model.
 
 S11 at the source side of the bond wire stays below -10 dB from 800 to 1000 MHz at every corner. The match is worst at ss_hot, where the CG device's transconductance is lowest.
 
 ![S11](plots/s11.png)
 
-The conversion gain changes by only 0.16 dB from 800 to 1000 MHz (28.13 to 27.98 dB at tt) at a fixed 2 MHz IF, because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
+The conversion gain changes little from 800 to 1000 MHz at a fixed 2 MHz IF (SWEEP_FIGURES), because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
 
 ![Conversion gain against RF frequency](plots/gain_sweep.png)
 
@@ -149,7 +149,7 @@ The noise factor splits into the source, the LNA, the followers, the rest of the
 
 ![Noise factor shares](plots/nf_shares.png)
 
-Trim brings the magnitude imbalance below 0.31 dB in every sample. At ff_hot_lowv the default code leaves up to 1.53 dB, because the CS current falls with the supply there, and the best codes sit near the top of the range, where the phase error climbs about 1.2 degrees a code. The trimmed phase error therefore reaches 9.65 degrees there, against 4.5 degrees at most at the default code.
+Trim brings the magnitude imbalance below 0.39 dB in every sample, from up to 0.78 dB at the default code (ss_hot). Each trim leg switches in a capacitor with its resistor, so the pole at out_cs, and with it the phase error, hardly moves with the code: the phase error stays between 2.5 and 5.8 degrees over the samples, trimmed or not.
 
 ![Imbalance before and after trim](plots/balance.png)
 
@@ -159,7 +159,7 @@ From power-down the bias currents settle well within 2 us, and the baseband comm
 
 ![Baseband common mode at wake-up](plots/wakeup.png)
 
-The TIA's differential and common-mode loops and the follower's loop, active and muted, are stable with the margins of the characteristics table.
+The TIA's differential and common-mode loops and each follower's loop, active and muted, are stable with the margins of the characteristics table.
 
 ![TIA loop gain](plots/tia_loop.png)
 
@@ -171,6 +171,6 @@ On the model, the wanted tone rises 1 to 1 and the third-order product 3 to 1 wi
 
 ## Layout
 
-The LNA with its trim resistors is drawn by layout/wurx_lna.tcl on the kit's device generators, in about 402 by 80 um (32,155 um2). The CS device is interdigitated with its bias diode, the CG device has a dummy finger on each side, and Rcg, the fixed part of Rcs and the four trim legs are units of one resistor array with dummies. Each trim switch sits beside its leg, and every RF device has a guard ring. The other blocks are not drawn yet.
+The LNA with its trim resistors is drawn by layout/wurx_lna.tcl on the kit's device generators, in 307.8 by 135.2 um (41,610 um2). The CS device is interdigitated with its bias diode, its cascode sits symmetric about the diode's cascode, the CG device is drawn as one-finger units with gates contacted at both ends and a dummy on each side, and Rcg, the fixed part of Rcs and the four trim legs are interleaved in one resistor array with dummies. Each trim switch sits beside its leg, the phase-trim capacitors and their switches sit next to out_cs, and every RF device has a guard ring. Straps and via arrays are sized for their DC currents at twice the kit's limits, and the CS source returns through 0.36 ohm. The outline is the whole cell, and build/layout/wurx_lna.lef has every port at the cell edge with its direction and use. The other blocks are not drawn yet.
 
 ![LNA layout](plots/wurx_lna_layout.png)
