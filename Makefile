@@ -76,7 +76,7 @@ curves: layout model
 RC_CONFIG = rc/wurx_rc.toml
 RC_BENCHES = lna_gain s11 balance
 RC_RUNS = build/rc
-RC_SIM = signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner tt,ff_hot_lowv --samples 5 -j 1
+RC_SIM = signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner tt,ff_hot_lowv --samples 5 -j 2
 
 rc: layout model
 	rm -rf $(RC_RUNS)
