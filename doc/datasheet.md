@@ -137,7 +137,7 @@ S11 at the source side of the bond wire stays below -10 dB from 800 to 1000 MHz 
 
 ![S11](plots/s11.png)
 
-The conversion gain changes little from 800 to 1000 MHz at a fixed 2 MHz IF (SWEEP_FIGURES), because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
+The conversion gain changes little from 800 to 1000 MHz at a fixed 2 MHz IF (26.47 dB at 800 MHz, 26.16 dB at 917 MHz and 25.92 dB at 1000 MHz at tt), because no inductor tunes the LNA and the bond wire and pad resonate far above the band.
 
 ![Conversion gain against RF frequency](plots/gain_sweep.png)
 
