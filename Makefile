@@ -74,9 +74,9 @@ curves: layout model
 
 # the LNA with wire resistance against capacitance only, outside CI, then doc/rc.md from the runs
 RC_CONFIG = rc/wurx_rc.toml
-RC_BENCHES = lna_gain s11 balance
 RC_RUNS = build/rc
-RC_SIM = signoff sim $(RC_CONFIG) $(RC_BENCHES) --corner tt,ff_hot_lowv --samples 5 -j 2
+RC_SIM = signoff sim $(RC_CONFIG) lna_gain s11 --corner tt,ff_hot_lowv --samples 0 -j 2
+RC_BALANCE = signoff sim $(RC_CONFIG) balance --corner tt,ff_hot_lowv --samples 5 -j 2
 
 rc: layout model
 	rm -rf $(RC_RUNS)
@@ -89,7 +89,9 @@ rc: layout model
 # a missed row makes signoff sim exit 1, so its status is kept and the generator reads the results
 rc-%:
 	echo "$(RC_SIM) -D parasitics=$* --out $(RC_RUNS)/$*" > $(RC_RUNS)/$*.cmd
+	echo "$(RC_BALANCE) -D parasitics=$* --out $(RC_RUNS)/$*_balance" >> $(RC_RUNS)/$*.cmd
 	$(RC_SIM) -D parasitics=$* --out $(RC_RUNS)/$* > $(RC_RUNS)/$*.log 2>&1; echo $$? > $(RC_RUNS)/$*.status
+	$(RC_BALANCE) -D parasitics=$* --out $(RC_RUNS)/$*_balance > $(RC_RUNS)/$*_balance.log 2>&1; echo $$? > $(RC_RUNS)/$*_balance.status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

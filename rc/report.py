@@ -2,8 +2,9 @@
 
 Usage: python3 -m rc.report RUNS OUTPUT CONFIG
 
-RUNS holds one signoff sim run a parasitics setting (RUNS/c and RUNS/rc), each
-with the command in RUNS/c.cmd and RUNS/rc.cmd, and the commit of the tree in
+RUNS holds two signoff sim runs a parasitics setting: the gains and S11 without
+mismatch (RUNS/c, RUNS/rc) and the balance bench over its samples (RUNS/c_balance,
+RUNS/rc_balance), with both commands in RUNS/c.cmd and RUNS/rc.cmd, and the commit of the tree in
 RUNS/commit and RUNS/changes. CONFIG is the configuration of the runs, which
 names the balance rows. A missing run or figure stops the command with exit 1
 and writes nothing.
@@ -48,11 +49,12 @@ def read_figures(path):
     return found
 
 
-def run_results(folder):
-    """Figures by (figure, corner), and the balance rows by name, of one run."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise DataError(f"{folder}: no such run")
+def run_results(folder, balance):
+    """Figures by (figure, corner) of the nominal run, and the balance rows by name of the sampled one."""
+    folder, balance = Path(folder), Path(balance)
+    for run in (folder, balance):
+        if not run.is_dir():
+            raise DataError(f"{run}: no such run")
     figures = {}
     for bench, figure, *_ in FIGURES:
         for corner in CORNERS:
@@ -60,8 +62,8 @@ def run_results(folder):
             if figure not in found:
                 raise DataError(f"{folder}: {bench} printed no {figure} at {corner}")
             figures[figure, corner] = found[figure]
-    table = {line["Row"]: line for line in read_table(folder / "spec" / "table.md")}
-    values = read_values(folder / "spec" / "values.csv")
+    table = {line["Row"]: line for line in read_table(balance / "spec" / "table.md")}
+    values = read_values(balance / "spec" / "values.csv")
     rows = {}
     for name in ROWS:
         found = values.get(name)
@@ -95,7 +97,8 @@ def render(results, commands, commit, changes, abouts):
         "",
     ]
     for parasitics in PARASITICS:
-        lines.append(f"- {parasitics}: `{commands[parasitics]}`")
+        for command in commands[parasitics].splitlines():
+            lines.append(f"- {parasitics}: `{command}`")
     lines += ["", "## Gains and match", "", "| Figure | Corner | c | rc | rc - c | Unit | Aim |", "|---|---|---|---|---|---|---|"]
     for _, figure, label, unit, aim in FIGURES:
         for corner in CORNERS:
@@ -147,7 +150,7 @@ def main(arguments):
         if not command.is_file():
             raise DataError(f"{command}: no such file")
         commands[parasitics] = command.read_text().strip()
-        results[parasitics] = run_results(runs / parasitics)
+        results[parasitics] = run_results(runs / parasitics, runs / f"{parasitics}_balance")
     abouts = {name: rows[name]["about"] for name in ROWS}
     output.write_text(render(results, commands, commit, changes, abouts))
 

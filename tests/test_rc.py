@@ -34,7 +34,9 @@ def write_run(folder, offset):
         s11 = folder / "spec" / "s11" / corner
         s11.mkdir(parents=True)
         s11.joinpath("run.log").write_text(f"s11_max_db          =  {-15.0 + offset:e} at=  1.000000e+09\n")
-    folder.joinpath("spec", "table.md").write_text(
+    balance = folder.parent / f"{folder.name}_balance"
+    balance.joinpath("spec").mkdir(parents=True)
+    balance.joinpath("spec", "table.md").write_text(
         HEADER + "".join(f"| {about} | at most 1 | 0.5 | dB | tt | 0.1 | 0.5 | met |\n" for about in ABOUTS.values())
     )
     lines = ["row,where,value,unit,netlist"]
@@ -42,7 +44,7 @@ def write_run(folder, offset):
         for corner in CORNERS:
             for sample in (0.2, 0.4 + offset):
                 lines.append(f"{name},{corner},{sample},dB,schematic")
-    folder.joinpath("spec", "values.csv").write_text("\n".join(lines) + "\n")
+    balance.joinpath("spec", "values.csv").write_text("\n".join(lines) + "\n")
 
 
 def make_runs(tmp_path):
