@@ -19,38 +19,42 @@ wurx is the analog front end of a duty-cycled 915 MHz wake-up receiver, built as
 
 ## Results
 
-The figures below are from `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` on commit 04ae704, at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads, and the model's figures come from the Verilog-A model fitted at each corner. Both verdicts were SIGNOFF PASS: every binding row is met, both planted circuit faults and the layout fault are caught, and the drawn LNA has zero DRC errors and an LVS match. The stretch row of the untrimmed imbalance is missed at ff_hot_lowv and stays listed in signoff/pending. Balance rows run 30 mismatch samples a corner. signoff labels every row of this configuration as schematic, so the netlist below is read from each run's cells.spice. The last three rows are the project's own. `.ci/run` on a clean clone of commit 58fa346, whose model, balance and wake-up benches run shorter records, printed the same worst figures, both verdicts SIGNOFF PASS, and a run time of 1496 s.
+The figures below are from `.ci/run` on a clean clone of commit a6e6f4c with an empty HOME, which ran `signoff run signoff/wurx.toml` and `signoff run signoff/wurx_lna.toml` at tt, ss_cold, ss_hot, ff_hot and ff_hot_lowv and took 1599 s. In both, the LNA is simulated from its capacitance-only extraction and every other block from its schematic with estimated wire loads, and the model's figures come from the Verilog-A model fitted at each corner. signoff labels a row schematic while any block of its bench is simulated from its schematic, so every row of the front end's configuration reads "on the schematic" until the other five blocks are drawn; the last column below says which netlist of the LNA each figure used. Balance rows run 30 mismatch samples a corner. The rows from "LNA output gains with either follower muted" on are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11 from 800 to 1000 MHz, with bond wire and pad | at most -10 | -13.613 | dB | ss_hot | -17.682 | -13.613 | met, extracted LNA |
-| Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 25.168 | dB | ff_hot_lowv | 25.168 | 28.888 | met, extracted LNA |
-| Conversion gain 2 us after enable, from power-down | at least 20 | 28.051 | dB | tt | 28.051 | 28.051 | met, extracted LNA |
-| Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 7.9366 | dB | ff_hot_lowv | 5.0837 | 7.9366 | met, extracted LNA |
-| LNA output gain imbalance after trim, magnitude | at most 1 | 0.3031 | dB | ff_hot sample 6 | 0.0017 | 0.3031 | met, extracted LNA |
-| LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 9.65 | deg | ff_hot_lowv sample 27 | 0.002 | 9.65 | met, extracted LNA |
-| LNA output gain imbalance at the default code | at most 1 | 1.5255 | dB | ff_hot_lowv sample 27 | 0.0039 | 1.5255 | missed (stretch), extracted LNA |
-| LNA output phase error at the default code | at most 10 | 4.504 | deg | ss_hot sample 8 | 1.835 | 4.504 | met (stretch), extracted LNA |
-| Code chosen from the half-path gains against the best code of a 16-code sweep | at most 1 | 1 | codes | tt sample 1 | 0 | 1 | met, extracted LNA |
-| Distance of the best code from either end of the trim range | at least 1 | 1 | codes | ff_hot_lowv sample 3 | 1 | 7 | met, extracted LNA |
-| Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.7755 | us | ss_hot | 0.2363 | 0.7755 | met, extracted LNA |
-| Active supply current, bench reference excluded | at most 12 | 10.859 | mA | tt | 10.859 | 10.859 | met, extracted LNA |
-| Power-down supply current, bench reference excluded | at most 2 | 0.37594 | uA | ff_hot | 0.37594 | 0.37594 | met, extracted LNA |
+| S11 from 800 to 1000 MHz, with bond wire and pad | at most -10 | -15.283 | dB | ss_hot | -18.771 | -15.283 | met, extracted LNA |
+| Conversion gain, 917 MHz RF, 915 MHz LO, 50 ohm source to baseband | at least 20 | 23.995 | dB | ff_hot_lowv | 23.995 | 26.601 | met, extracted LNA |
+| Conversion gain 2 us after enable, from power-down | at least 20 | 26.161 | dB | tt | 26.161 | 26.161 | met, extracted LNA |
+| Double-sideband noise figure, cascade from .noise with the folding factor | at most 9 | 8.9377 | dB | ff_hot_lowv | 6.1591 | 8.9377 | met, extracted LNA |
+| LNA output gain imbalance after trim, magnitude | at most 1 | 0.3851 | dB | ss_hot sample 10 | 0.0016 | 0.3851 | met, extracted LNA |
+| LNA output phase error from 180 degrees after trim, magnitude | at most 10 | 5.809 | deg | ss_hot sample 17 | 2.519 | 5.809 | met, extracted LNA |
+| LNA output gain imbalance at the default code | at most 1 | 0.7807 | dB | ss_hot sample 8 | 0.0394 | 0.7807 | met (stretch), extracted LNA |
+| LNA output phase error at the default code | at most 10 | 5.809 | deg | ss_hot sample 17 | 3.729 | 5.809 | met (stretch), extracted LNA |
+| Code chosen from the half-path gains against the best code of a 16-code sweep | at most 1 | 1 | codes | tt sample 2 | 0 | 1 | met, extracted LNA |
+| Distance of the best code from either end of the trim range | at least 1 | 4 | codes | ff_hot sample 1 | 4 | 7 | met, extracted LNA |
+| Enable to every bias current within 2 % and baseband common mode within 10 mV | at most 2 | 0.842 | us | ss_hot | 0.2791 | 0.842 | met, extracted LNA |
+| Active supply current, bench reference excluded | at most 12 | 11.572 | mA | tt | 11.572 | 11.572 | met, extracted LNA |
+| Power-down supply current, bench reference excluded | at most 2 | 0.25406 | uA | ff_hot | 0.25406 | 0.25406 | met, extracted LNA |
 | TIA differential loop phase margin | at least 60 | 84.63 | deg | ff_hot_lowv | 84.63 | 104.9 | met, schematic, no LNA in the bench |
-| TIA common-mode loop phase margin | at least 45 | 61.43 | deg | ff_hot | 61.43 | 77.33 | met, schematic, no LNA in the bench |
-| Flipped voltage follower loop phase margin | at least 45 | 58.76 | deg | ss_cold | 58.76 | 63.13 | met, extracted LNA |
-| Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.18367 | us | ss_hot | 0 | 0.18367 | met, extracted LNA |
-| Conversion gain of the Verilog-A model against the transistors | at most 1 | 0.4579 | dB | ss_hot | 0.0207 | 0.4579 | met, model against extracted LNA |
-| Input third-order intercept on the model | at least -12 | -7.643 | dBm | ss_hot | -7.643 | -5.472 | met (stretch), model |
-| LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.02275 | dB | ff_hot_lowv | 0.0074123 | 0.02275 | met, extracted LNA |
+| TIA common-mode loop phase margin | at least 45 | 61.43 | deg | ff_hot | 61.43 | 77.32 | met, schematic, no LNA in the bench |
+| Flipped voltage follower loop phase margin | at least 45 | 63.56 | deg | ss_cold | 63.56 | 68.09 | met, extracted LNA |
+| Bias block start-up, enable or supply ramp to every output within 2 % | at most 2 | 0.36621 | us | ss_hot | 0 | 0.36621 | met, extracted LNA |
+| Conversion gain of the Verilog-A model against the transistors | at most 1 | 0.4664 | dB | ss_hot | 0.009 | 0.4664 | met, model against extracted LNA |
+| Input third-order intercept on the model | at least -12 | -5.82 | dBm | ff_hot | -5.82 | -3.043 | met (stretch), model |
+| LNA output gains with either follower muted against both active, 917 MHz | at most 0.1 | 0.019155 | dB | ff_hot_lowv | 0.0056596 | 0.019155 | met, extracted LNA |
 | Final baseband common mode against vcm after a wake-up from outputs at vdd | at most 50 | 6.323 | mV | ss_hot | 2.771 | 6.323 | met, extracted LNA |
-| Least Vds - Vdsat of the signal-path devices, trim codes 0, 8 and 15 | at least 0 | 29.38 | mV | ss_hot | 29.38 | 116.22 | met, extracted LNA |
+| Least Vds - Vdsat of the signal-path devices, trim codes 0, 8 and 12 to 15 | at least 50 | 60.55 | mV | ff_hot | 60.55 | 163.22 | met, extracted LNA |
+| Distance of the chosen code from either end of the trim range | at least 2 | 4 | codes | ff_hot sample 1 | 4 | 7 | met, extracted LNA |
+| Conversion gain of the Verilog-A model, fitted at the corner | at least 20 | 24.155 | dB | ff_hot_lowv | 24.155 | 26.895 | met, model |
+
+The LNA's third revision aimed at a trimmed phase error of at most 5 degrees and a trimmed imbalance of at most 0.3 dB over the samples at every corner. Neither aim is reached: the worst trimmed phase error is 5.81 degrees and the worst trimmed imbalance 0.385 dB, both at ss_hot, against the specification's 10 degrees and 1 dB. The phase error no longer follows the code (2.5 to 5.8 degrees over every sample and code), but it sits near 5 degrees, because the phase-trim capacitor units could not grow with the CS stage's larger leg conductance in the drawn array. The chosen code lies at least 4 codes from either end, the least saturation margin is 60.6 mV (the bias block's master cascode at ff_hot), and the noise figure at ff_hot_lowv is 8.94 dB, 0.06 dB inside its limit.
 
 The drawn LNA's own configuration:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11 from 800 to 1000 MHz on the extracted LNA, with bond wire and pad | at most -10 | -13.613 | dB | ss_hot | -17.682 | -13.613 | met |
+| S11 from 800 to 1000 MHz on the extracted LNA, with bond wire and pad | at most -10 | -15.283 | dB | ss_hot | -18.771 | -15.283 | met |
 
 The LNA is 307.8 by 135.2 um (41,610 um2) with 2.05 pF of wiring capacitance and 160 MOS devices in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). `make layout` also writes its LEF, build/layout/wurx_lna.lef, which signoff's lef check judges, and the layout log prints the CS source return (0.36 ohm) and the CG gate's poly resistance (11.1 ohm). doc/design.md holds the code-8 CS/CG gain ratio over the corners and crossings. doc/crossings.md holds the crossing corners, run outside CI by `make crossings`; its runs are of the LNA before the third revision. `make rc` runs lna_gain, s11 and balance (5 samples) at tt and ff_hot_lowv with the LNA extracted with wire resistance and with capacitance only, and writes doc/rc.md. The conversion gain against RF frequency, with the LO 2 MHz below the RF, is run outside CI by `make curves`. At tt on commit 68b80a1 (`signoff sim curves/wurx_curves.toml gain_sweep --corner tt`, LNA extracted, other blocks schematic) it is 26.47 dB at 800 MHz, 26.16 dB at 917 MHz and 25.92 dB at 1000 MHz, so it falls by 0.56 dB across the band.
 
