@@ -69,7 +69,7 @@ def run_results(folder, balance):
         found = values.get(name)
         if not found:
             raise DataError(f"{folder}: no figure of {name}")
-        worst = {corner: max((v["value"] for v in found if v["where"].split("/")[0].split("#")[0] == corner), default=None)
+        worst = {corner: max((v["value"] for v in found if v["where"].split(" sample ")[0] == corner), default=None)
                  for corner in CORNERS}
         if None in worst.values():
             raise DataError(f"{folder}: {name} lacks a corner")

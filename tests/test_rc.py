@@ -42,8 +42,8 @@ def write_run(folder, offset):
     lines = ["row,where,value,unit,netlist"]
     for name in ROWS:
         for corner in CORNERS:
-            for sample in (0.2, 0.4 + offset):
-                lines.append(f"{name},{corner},{sample},dB,schematic")
+            for number, sample in enumerate((0.2, 0.4 + offset), start=1):
+                lines.append(f"{name},{corner} sample {number},{sample},dB,schematic")
     balance.joinpath("spec", "values.csv").write_text("\n".join(lines) + "\n")
 
 
