@@ -46,7 +46,7 @@ XMNTIA ib_tia iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48
 * CG REPLICA
 * one finger of the LNA's CG device (5.33/0.25 um) at 1/15 of its current
 XMREP vg_cg vg_cg rsrc vss sky130_fd_pr__nfet_01v8 w=5.3333 l=0.25 nf=1 ad=1.547 as=1.547 pd=11.25 ps=11.25
-* 15 units of the LNA input sink geometry in series, 15 x 330 ohm
+* 15 units of the LNA input sink geometry in series, 15 x 290 ohm
 XRREP1 rsrc r1 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
 XRREP2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=3.85
 XRREP3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=3.85

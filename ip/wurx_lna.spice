@@ -17,7 +17,7 @@ XMst_p settle_buf settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.
 * 15 fingers of 5.33 um, matched by the one-finger replica in the bias block
 * L = 0.25 um keeps ro near 3 kohm against Rcg, gm + gmb near 17 mS at 1.5 mA
 XMcg out_cg vg_cg rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=15 ad=12.37 as=12.37 pd=89.97 ps=89.97
-* sink near 330 ohm, 1.5 mA at rf_in near 0.5 V
+* sink near 290 ohm, 1.5 mA at rf_in near 0.44 V, which leaves the CG device and XMPCG their headroom
 XRsink rf_in vss vss sky130_fd_pr__res_high_po w=5.73 l=3.85
 * Rcg near 410 ohm, out_cg near 1.2 V
 * Rcg, the fixed Rcs and the trim legs are units of one array, 0.69 by 10.45 um and near
@@ -66,7 +66,7 @@ XMdio_off vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 * 20 kohm keeps the diode off the RF gate
 XRgb vb_cs g_cs vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 XMgb_short vb_cs settle_buf g_cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 pF against about 0.4 pF of CS gate
+* 5 pF against about 0.5 pF of CS gate
 * Bottom plates on g_cs, because on rf_in their 40 fF to substrate would cost S11 margin.
 XCcA rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcB rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
