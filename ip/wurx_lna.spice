@@ -37,7 +37,8 @@ XRcg10 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
 XRcg11 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
 XRcg12 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
 XRcg13 vdd out_cg vss sky130_fd_pr__res_high_po w=0.69 l=10.45
-* out_cg carries the CS path's own delay, so the two outputs stay 180 degrees apart
+* out_cg carries the CS path's own delay, so the two outputs stay 180 degrees apart.
+* 7.6 um (about 120 fF) was sized on the extracted LNA.
 XCpg out_cg vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 * CG gate decoupling, about 4 pF
 XCcgA vg_cg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
@@ -74,7 +75,8 @@ XCcC rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcD rf_in g_cs sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * CASCODE BIAS
-* cas_g is referred to vss, so the CS drain holds its voltage at every supply
+* cas_g is referred to vss, so the CS drain holds its voltage at every supply.
+* 2/2 um at 50 uA puts cas_g near 1.24 V and the CS drain near 0.33 V.
 XMcb cas_g cas_g vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcas_n cas_g en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcasA cas_g vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
@@ -128,6 +130,8 @@ XMsw0 leg0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd
 XRleg0_0 leg0 out_cs vss sky130_fd_pr__res_high_po w=0.69 l=8.04
 * Each leg unit brings one MIM unit, switched to vss while its leg conducts, so the load's
 * conductance and capacitance change together and the pole at out_cs holds at every code.
+* 3.2 um units were sized on the extracted LNA; larger ones do not fit the drawn switch columns.
+* 1 um of switch a unit keeps its on-resistance under a tenth of the unit's reactance.
 XMct0 ct0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCt0_0 out_cs ct0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
