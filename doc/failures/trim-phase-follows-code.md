@@ -12,4 +12,4 @@ On the schematic LNA at tt with the new CS path (lna_gain):
 - Binary MIM units (9.5 fF each, 1, 2, 4 and 8 units) switched onto out_cg with the bit: 0.096 degrees per fF, so 9.5 fF a code was nearly twice what a code needs, and the error ran from 1.0 to 6.3 degrees. The kit's MIM generator draws nothing under 2 by 2 um.
 
 ## Fix
-Each leg unit brings one MIM unit to out_cs, switched to vss by an NMOS while its leg conducts (its gate is the bit's inverse). The load's conductance and capacitance change together, so its time constant holds at every code, exactly and not by a linear fit. The phase difference then spans 1.5 degrees over all 16 codes, and a fixed 6 by 6 um MIM on out_cg (about 77 fF) takes out the offset. The trimmed phase error on the schematic is at most 0.81 degrees over 4 samples at tt, ss_hot and ff_hot_lowv (`signoff sim signoff/wurx.toml balance --schematic --samples 4`).
+Each leg unit brings one MIM unit to out_cs, switched to vss by an NMOS while its leg conducts (its gate is the bit's inverse). The load's conductance and capacitance change together, so its time constant holds at every code, exactly and not by a linear fit. A fixed MIM on out_cg takes out the offset. The units were sized on the extracted LNA (3.2 um trim units, 7.6 um on out_cg). Over 30 samples a corner the phase error now lies between 2.5 and 5.8 degrees at every code (`.ci/run` on commit a6e6f4c), flat but offset, because the trim units could not grow with the later 45-finger CS stage (the note on the noise figure with the extracted CS stage).
