@@ -194,3 +194,41 @@ def test_schematic_cells_come_from_the_log_and_a_missing_line_fails(tmp_path):
         schematic_cells(log)
     with pytest.raises(DataError):
         schematic_cells(tmp_path / "none.log")
+
+
+def write_sampled(folder, worst, samples, where=None):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(HEADER + f"| Wake-up time | at most 2 | {worst} | us | x | | | met on the schematic |\n")
+    lines = [f"wakeup,{where or folder.name} sample {index},{value},us,schematic" for index, value in enumerate(samples, start=1)]
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+
+
+def test_a_sampled_row_gives_the_worst_sample_of_the_table(project):
+    corners, rows = load_config("crossings.toml", project)
+    write_sampled(project / "cold", "1.5", [0.2, 1.5, 0.7])
+    write_sampled(project / "skew", "0.9", [0.9, 0.3])
+    results = {name: corner_results(project / name, name, rows, ["wakeup"]) for name in ("cold", "skew")}
+    assert results["cold"][0]["values"] == [1.5] and results["cold"][0]["samples"] == 3
+    assert results["skew"][0]["values"] == [0.9] and results["skew"][0]["samples"] == 2
+    text = render(corners, results, {"cold": "a", "skew": "b"}, "c" * 40, [])
+    assert "| wakeup | wakeup.t_wake_us | at most 2 | us | 1.5 (worst of 3) | 0.9 (worst of 2) |" in text
+
+
+def test_a_sample_of_another_corner_or_a_worst_that_is_no_sample_fails(project):
+    _, rows = load_config("crossings.toml", project)
+    write_sampled(project / "cold", "1.5", [0.2, 1.5], where="skew")
+    with pytest.raises(DataError):
+        corner_results(project / "cold", "cold", rows, ["wakeup"])
+    write_sampled(project / "skew", "3.0", [0.2, 1.5])
+    with pytest.raises(DataError):
+        corner_results(project / "skew", "skew", rows, ["wakeup"])
+    write_sampled(project / "hot", "", [0.2, 1.5])
+    with pytest.raises(DataError):
+        corner_results(project / "hot", "hot", rows, ["wakeup"])
+
+    write_sampled(project / "mixed", "1.5", [0.2, 1.5])
+    values = project / "mixed" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "wakeup,mixed,0.4,us,schematic\n")
+    with pytest.raises(DataError):
+        corner_results(project / "mixed", "mixed", rows, ["wakeup"])

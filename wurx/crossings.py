@@ -109,23 +109,48 @@ def corner_results(folder, corner, rows, benches):
     if missing := [name for name in measured if name not in statuses]:
         raise DataError(f"{folder}: the table lacks the rows {', '.join(missing)}")
 
+    sample = re.compile(rf"{re.escape(corner)} sample \d+")
     results = []
     for name in measured:
         line = statuses[name]
         found = values.get(name, [])
-        if any(value["where"] != corner for value in found):
+        plain = [value for value in found if value["where"] == corner]
+        sampled = [value for value in found if sample.fullmatch(value["where"])]
+        if plain and sampled or len(plain) + len(sampled) != len(found):
             raise DataError(f"{folder}: {name} was not all taken at {corner}")
+        figures = [value["value"] for value in found]
+        if sampled:
+            figures = [sampled_worst(folder, name, line["Worst"], figures)]
         results.append({
             "row": name,
             "figure": rows[name]["figure"],
             "limit": line["Limit"],
             "unit": line["Unit"],
-            "values": [value["value"] for value in found],
+            "values": figures,
+            "samples": len(sampled),
             "netlists": sorted({value["netlist"] for value in found}),
             "status": line["Status"],
             "stretch": bool(rows[name].get("stretch")),
         })
     return results
+
+
+def sampled_worst(folder, name, worst, figures):
+    """The worst figure of a sampled row, as signoff's table gives it; it must be one of the samples."""
+    try:
+        value = float(worst)
+    except ValueError:
+        raise DataError(f"{folder}: {name} has no worst figure in the table ({worst!r})") from None
+    if not any(abs(value - figure) <= 1e-9 + 1e-4 * abs(figure) for figure in figures):
+        raise DataError(f"{folder}: the worst figure {worst} of {name} is none of its samples")
+    return value
+
+
+def figure_text(entry):
+    text = " / ".join(f"{value:.4g}" for value in entry["values"])
+    if text and entry.get("samples"):
+        text += f" (worst of {entry['samples']})"
+    return text
 
 
 def verdict(status):
@@ -198,7 +223,8 @@ def render(corners, results, commands, commit, changes, schematic=None):
         "",
         f"The runs are of commit {commit} on {state}. {cells_text(schematic, netlists)} "
         "A figure in bold misses its limit, and a dash is a row that gave no figure. A row whose bench "
-        "prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order.",
+        "prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order, "
+        "and a row over mismatch samples gives the worst sample as signoff's table does.",
         "",
         "| Row | Figure | Limit | Unit | " + " | ".join(names) + " |",
         "|---|---|---|---|" + "---|" * len(names),
@@ -208,7 +234,7 @@ def render(corners, results, commands, commit, changes, schematic=None):
         cells = []
         for name in names:
             entry = results[name][index]
-            figures = " / ".join(f"{value:.4g}" for value in entry["values"]) or "-"
+            figures = figure_text(entry) or "-"
             cells.append(f"**{figures}**" if verdict(entry["status"]) == "missed" else figures)
         limit = result["limit"] + (" (stretch)" if result["stretch"] else "")
         lines.append(f"| {result['row']} | {result['figure']} | {limit} | {result['unit']} | " + " | ".join(cells) + " |")
@@ -218,7 +244,7 @@ def render(corners, results, commands, commit, changes, schematic=None):
     ]
     lines += ["", "## Misses", ""]
     for name, entry in misses:
-        figure = " / ".join(f"{value:.4g}" for value in entry["values"]) + f" {entry['unit']}" if entry["values"] else "no figure"
+        figure = f"{figure_text(entry)} {entry['unit']}" if entry["values"] else "no figure"
         lines.append(f"- {entry['row']} at {name}: {figure} against {entry['limit']} ({entry['status']})")
     if not misses:
         lines.append("None: every row met its limit at every crossing.")
