@@ -12,8 +12,10 @@ The locked corners take slow silicon cold and hot at low supply and fast silicon
 | sf | sf, 1.8 V, 27 C, R/C typical |
 | fs | fs, 1.8 V, 27 C, R/C typical |
 | ss_cold_highv | ss, 1.89 V, -20 C, R/C high |
+| ss_hot_highv | ss, 1.89 V, 85 C, R/C high |
+| ff_cold_lowv | ff, 1.71 V, -20 C, R/C low |
 
-Each block runs its shortest bench, and the whole macro runs conv_gain, nf and the saturation margins. The trim's balance rows are not run here.
+Each block runs its shortest bench, and the whole macro runs conv_gain, nf and the saturation margins. The balance bench runs the trim over the same 30 mismatch samples as at the locked corners.
 
 | Block | Bench | What it runs |
 |---|---|---|
@@ -24,22 +26,30 @@ Each block runs its shortest bench, and the whole macro runs conv_gain, nf and t
 | wurx_mixer, wurx_lobuf | conv_gain | conversion gain of the whole macro |
 | whole macro | nf | double-sideband noise figure |
 | every block | saturation | least saturation margin of the signal-path devices |
+| wurx_lna | balance | imbalance and trim over 30 mismatch samples |
 
 ## Results
 
-The runs are of commit fc3f144b58c0c58f319a2389fc09e1e4f714011d on a clean tree. The cells wurx_bias, wurx_fvf, wurx_lobuf, wurx_mixer, wurx_tia were simulated from their schematics and every other cell from its extracted layout (signoff labels such figures schematic). A figure in bold misses its limit, and a dash is a row that gave no figure. A row whose bench prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order.
+The runs are of commit eb70ebd9ed414457952be6667a34611d5c736f3f on a clean tree. The cells wurx_bias, wurx_fvf, wurx_lobuf, wurx_mixer, wurx_tia were simulated from their schematics and every other cell from its extracted layout (signoff labels such figures schematic). A figure in bold misses its limit, and a dash is a row that gave no figure. A row whose bench prints more than one figure (bias_start: the enable step, then the supply ramp) lists them in order, and a row over mismatch samples gives the worst sample as signoff's table does.
 
-| Row | Figure | Limit | Unit | ff_cold | tt_rc_high | tt_rc_low | sf | fs | ss_cold_highv |
-|---|---|---|---|---|---|---|---|---|---|
-| s11 | s11.s11_max_db | at most -10 | dB | -18.86 | -15.9 | -18.73 | -17.44 | -17.31 | -17.5 |
-| gain | conv_gain.gain_db | at least 20 | dB | 28.69 | 29.22 | 26.38 | 28.27 | 27.71 | 29.98 |
-| nf | nf.nf_dsb_db | at most 9 | dB | 5.102 | 5.633 | 6.76 | 6.051 | 6.173 | 4.857 |
-| tia_pm_dm | tia_loop.pm_dm_deg | at least 60 | deg | 95.57 | 108.5 | 89.99 | 100.2 | 102.8 | 104 |
-| tia_pm_cm | tia_loop.pm_cm_deg | at least 45 | deg | 63.76 | 76.04 | 61.22 | 67.3 | 71.93 | 77.37 |
-| fvf_pm | fvf_loop.pm_deg | at least 45 | deg | 60.87 | 60.28 | 58.59 | 59.71 | 58.88 | 58.75 |
-| bias_start | bias_start.t_start_us | at most 2 | us | 0.2987 / 0 | 0.192 / 0 | 0.1412 / 0 | 0.1657 / 0 | 0.1655 / 0 | 0.3689 / 0 |
-| mute_shift | lna_gain.mute_shift_db | at most 0.1 | dB | 0.01367 | 0.007967 | 0.01754 | 0.009137 | 0.01283 | 0.00879 |
-| saturation | saturation.sat_min_mv | at least 0 | mV | 120.9 | 30.26 | 180.8 | 69.3 | 91.76 | 117.4 |
+| Row | Figure | Limit | Unit | ff_cold | tt_rc_high | tt_rc_low | sf | fs | ss_cold_highv | ss_hot_highv | ff_cold_lowv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| s11 | s11.s11_max_db | at most -10 | dB | -19.08 | -17.24 | -19.4 | -18.46 | -18.2 | -18.2 | -16.02 | -19.08 |
+| gain | conv_gain.gain_db | at least 20 | dB | 26.38 | 26.94 | 24.83 | 26.32 | 25.89 | 27.45 | 26.03 | 25.86 |
+| nf | nf.nf_dsb_db | at most 9 | dB | 6.542 | 6.944 | 7.837 | 7.272 | 7.315 | 6.026 | 8.147 | 6.655 |
+| balance_gain | balance.trimmed_gain_db | at most 1 | dB | 0.2608 (worst of 30) | 0.3411 (worst of 30) | 0.2922 (worst of 30) | 0.2589 (worst of 30) | 0.2093 (worst of 30) | 0.2103 (worst of 30) | 0.3054 (worst of 30) | 0.3029 (worst of 30) |
+| balance_phase | balance.trimmed_phase_deg | at most 10 | deg | 4.385 (worst of 30) | 6.023 (worst of 30) | 3.456 (worst of 30) | 5.164 (worst of 30) | 4.956 (worst of 30) | 5.929 (worst of 30) | 6.534 (worst of 30) | 4.002 (worst of 30) |
+| balance_gain_untrimmed | balance.untrimmed_gain_db | at most 1 (stretch) | dB | 0.8334 (worst of 30) | 0.4443 (worst of 30) | 0.9495 (worst of 30) | 0.5847 (worst of 30) | 0.4457 (worst of 30) | 0.4202 (worst of 30) | 0.5766 (worst of 30) | 0.8605 (worst of 30) |
+| balance_phase_untrimmed | balance.untrimmed_phase_deg | at most 10 (stretch) | deg | 4.942 (worst of 30) | 6.039 (worst of 30) | 4.192 (worst of 30) | 5.367 (worst of 30) | 5.196 (worst of 30) | 6.031 (worst of 30) | 6.551 (worst of 30) | 4.627 (worst of 30) |
+| trim_choice | balance.code_error | at most 1 | codes | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) | 1 (worst of 30) |
+| trim_range | balance.edge_codes | at least 1 | codes | 4 (worst of 30) | 7 (worst of 30) | 4 (worst of 30) | 5 (worst of 30) | 5 (worst of 30) | 5 (worst of 30) | 6 (worst of 30) | 4 (worst of 30) |
+| tia_pm_dm | tia_loop.pm_dm_deg | at least 60 | deg | 95.57 | 108.5 | 89.99 | 100.2 | 102.8 | 104 | 105.2 | 94.7 |
+| tia_pm_cm | tia_loop.pm_cm_deg | at least 45 | deg | 63.76 | 76.04 | 61.22 | 67.3 | 71.93 | 77.37 | 72.92 | 63.8 |
+| fvf_pm | fvf_loop.pm_deg | at least 45 | deg | 66.12 | 64.93 | 63.74 | 64.88 | 63.53 | 63.57 | 64.15 | 66.34 |
+| bias_start | bias_start.t_start_us | at most 2 | us | 0.2991 / 0 | 0.1803 / 0 | 0.2968 / 0 | 0.3178 / 0 | 0.3416 / 0 | 0.3695 / 0 | 0.4002 / 0 | 0.2763 / 0 |
+| mute_shift | lna_gain.mute_shift_db | at most 0.1 | dB | 0.0116 | 0.006396 | 0.015 | 0.007831 | 0.01018 | 0.006515 | 0.006725 | 0.01284 |
+| saturation | saturation.sat_min_mv | at least 50 | mV | 198 | 155.4 | 171 | 131.7 | 91.76 | 126 | 179.6 | 148.4 |
+| trim_edge | balance.chosen_edge_codes | at least 2 | codes | 4 (worst of 30) | 6 (worst of 30) | 3 (worst of 30) | 4 (worst of 30) | 5 (worst of 30) | 5 (worst of 30) | 6 (worst of 30) | 4 (worst of 30) |
 
 ## Misses
 
@@ -49,9 +59,11 @@ None: every row met its limit at every crossing.
 
 Each corner is one run, with the corners run side by side:
 
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner ff_cold --out build/crossings/ff_cold`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner tt_rc_high --out build/crossings/tt_rc_high`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner tt_rc_low --out build/crossings/tt_rc_low`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner sf --out build/crossings/sf`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner fs --out build/crossings/fs`
-- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation -j 1 --corner ss_cold_highv --out build/crossings/ss_cold_highv`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner ff_cold --out build/crossings/ff_cold`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner tt_rc_high --out build/crossings/tt_rc_high`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner tt_rc_low --out build/crossings/tt_rc_low`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner sf --out build/crossings/sf`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner fs --out build/crossings/fs`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner ss_cold_highv --out build/crossings/ss_cold_highv`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner ss_hot_highv --out build/crossings/ss_hot_highv`
+- `signoff sim crossings/wurx_crossings.toml s11 lna_gain fvf_loop tia_loop bias_start conv_gain nf saturation balance -j 1 --corner ff_cold_lowv --out build/crossings/ff_cold_lowv`
