@@ -56,7 +56,7 @@ The drawn LNA's own configuration:
 |---|---|---|---|---|---|---|---|
 | S11 from 800 to 1000 MHz on the extracted LNA, with bond wire and pad | at most -10 | -15.283 | dB | ss_hot | -18.771 | -15.283 | met |
 
-The LNA is 307.8 by 135.2 um (41,610 um2) with 2.05 pF of wiring capacitance and 160 MOS devices in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). `make layout` also writes its LEF, build/layout/wurx_lna.lef, which signoff's lef check judges, and the layout log prints the CS source return (0.36 ohm) and the CG gate's poly resistance (11.1 ohm). doc/design.md holds the code-8 CS/CG gain ratio over the corners and crossings. doc/crossings.md holds the crossing corners, run outside CI by `make crossings` on commit eb70ebd (the circuits of a6e6f4c, LNA extracted, other blocks schematic), with the balance bench over 30 samples at each. Every row is met at all eight crossings, the trimmed phase error at worst 6.53 degrees and the least saturation margin 91.8 mV (fs). `make rc` runs lna_gain and s11 at tt and ff_hot_lowv, and balance over 5 samples there, with the LNA extracted with wire resistance and with capacitance only, and writes doc/rc.md. Its run of commit eb70ebd (the circuits of a6e6f4c) keeps the CS gain within 0.12 dB and the trimmed rows met, but loses 1.46 dB of CG gain and 2.7 to 3.1 dB of S11 margin with wire resistance, against aims of 0.3 and 1 dB, and the untrimmed imbalance (stretch) reaches 1.26 dB at tt. The cause is the CG stage's source wiring: the rc netlist puts 11.3 ohm between the rf_in port and the 15 CG sources in parallel and 12.0 ohm to the sink, against the CG stage's 1/gm near 59 ohm. `make rc` does not run nf. The same wiring takes the noise figure with wire resistance over its limit, 10.29 dB at ff_hot_lowv and 8.78 dB at tt against 8.94 and 7.28 dB with capacitance only (nf on a copy of signoff/wurx.toml whose LNA has parasitics = "rc", commit eb70ebd). Both misses stay listed in signoff/pending. The conversion gain against RF frequency, with the LO 2 MHz below the RF, is run outside CI by `make curves`. At tt on commit 68b80a1 (`signoff sim curves/wurx_curves.toml gain_sweep --corner tt`, LNA extracted, other blocks schematic) it is 26.47 dB at 800 MHz, 26.16 dB at 917 MHz and 25.92 dB at 1000 MHz, so it falls by 0.56 dB across the band.
+The LNA is 307.8 by 135.2 um (41,610 um2) with 2.05 pF of wiring capacitance and 160 MOS devices in its extraction, and doc/plots/wurx_lna_layout.png shows it (`$PYTHON_EXE layout/render.py` after `make layout`). `make layout` also writes its LEF, build/layout/wurx_lna.lef, which signoff's lef check judges, and the layout log prints the CS source return (0.36 ohm) and the CG gate's poly resistance (11.1 ohm). doc/design.md holds the code-8 CS/CG gain ratio over the corners and crossings. doc/crossings.md holds the crossing corners, run outside CI by `make crossings` on commit eb70ebd (the circuits of a6e6f4c, LNA extracted, other blocks schematic), with the balance bench over 30 samples at each. Every row of the benches run there is met at all eight crossings, the trimmed phase error at worst 6.53 degrees and the least saturation margin 91.8 mV (fs). `make rc` runs lna_gain and s11 at tt and ff_hot_lowv, and balance over 5 samples there, with the LNA extracted with wire resistance and with capacitance only, and writes doc/rc.md. Its run of commit eb70ebd (the circuits of a6e6f4c) keeps the CS gain within 0.12 dB and the trimmed rows met, but loses 1.46 dB of CG gain and 2.7 to 3.1 dB of S11 margin with wire resistance, against aims of 0.3 and 1 dB, and the untrimmed imbalance (stretch) reaches 1.26 dB at tt. The cause is the CG stage's source wiring: the rc netlist puts 11.3 ohm between the rf_in port and the 15 CG sources in parallel and 12.0 ohm to the sink, against the CG stage's 1/gm near 59 ohm. `make rc` does not run nf. The same wiring takes the noise figure with wire resistance over its limit at ff_hot_lowv, 10.29 dB against 8.94 dB with capacitance only (8.78 against 7.28 dB at tt) (nf on a copy of signoff/wurx.toml whose LNA has parasitics = "rc", commit eb70ebd). Both misses stay listed in signoff/pending. The conversion gain against RF frequency, with the LO 2 MHz below the RF, is run outside CI by `make curves`. At tt on commit 68b80a1 (`signoff sim curves/wurx_curves.toml gain_sweep --corner tt`, LNA extracted, other blocks schematic) it is 26.47 dB at 800 MHz, 26.16 dB at 917 MHz and 25.92 dB at 1000 MHz, so it falls by 0.56 dB across the band.
 
 The plots in doc/plots come from the same run (LNA extracted) and from the run of `make curves` on commit 68b80a1 (LNA extracted), whose circuits are those of the sign-off run: S11 at every corner (s11.png), the conversion gain against RF frequency at a 2 MHz IF at tt (gain_sweep.png), the baseband output at -50 dBm (conv_gain.png), the shares of the noise factor at every corner (nf_shares.png), the LNA output imbalance at the default code and after trim over the mismatch samples (balance.png), the bias currents and the baseband common mode waking from power-down (wakeup_bias.png, wakeup.png), the TIA and both followers' loop gains (tia_loop.png, fvf_loop.png) and the model's two-tone response with its IIP3 at tt (two_tone.png). doc/datasheet.md shows them with the electrical characteristics. `python3 doc/plots.py RUN LABEL SWEEP SWEEP_LABEL` writes them again after a run, from the spec folder of `signoff run signoff/wurx.toml` (build/signoff/wurx/spec) and the run folder of `make curves` (build/curves/gain_sweep/tt/spec/gain_sweep/tt), and `--out FOLDER` writes them elsewhere. Each label must say whether its run simulated the schematic or the extracted layout. A plot whose data is missing stops the script before any file is written. `python3 doc/characteristics.py RUN LABEL` writes the datasheet's characteristics table from the same spec folder.
 
